@@ -1,0 +1,61 @@
+# ============================================================================
+# Makefile : build the Paucap netlists and logic, run the tests
+# ============================================================================
+
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set: it must point at the folder that holds ihp-sg13g2)
+endif
+XSCHEMRC  = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+LEAVES    = excdrv azsw chain latch cdac_fine ccoarse_unit
+NETLISTS  = $(LEAVES:%=build/xschem/%.spice)
+
+.PHONY: all netlist clean
+
+all: netlist cosim
+
+# xschem leaves
+netlist: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch | build/xschem
+	HOME=$${HOME:-/tmp} xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(CURDIR)/build/xschem -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt"; rm -f $@; exit 1; }
+
+build/xschem:
+	mkdir -p $@ $${HOME:-/tmp}/.xschem
+
+clean:
+	rm -rf build
+
+# logic for ngspice's d_cosim (Icarus)
+.PHONY: cosim
+cosim: build/rtl/paucap_cosim.vvp
+
+build/rtl/paucap_cosim.vvp: rtl/paucap_ctrl.sv rtl/paucap_cosim.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -s paucap_cosim -o $@ $^
+
+# ----------------------------------------------------------------------------
+# runs
+# ----------------------------------------------------------------------------
+.PHONY: convert test signoff check
+
+# one conversion of the 8 pF bench sensor at typical
+convert: all
+	signoff sim signoff/paucap.toml convert --corner typ_1p20V_27C
+
+# the project's own tests
+test: all
+	python3 -m unittest discover -s tests
+	bash benches/handshake.sh > /dev/null
+
+# the whole sign-off, then the open items
+signoff: all
+	@start=$$(date +%s); status=0; \
+	signoff run signoff/paucap.toml || status=$$?; \
+	echo "signoff run wall time: $$(( $$(date +%s) - start )) s"; \
+	echo "---- signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+check: test signoff

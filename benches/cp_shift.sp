@@ -1,0 +1,42 @@
+Paucap cp_shift: code shift as C_P steps from 0 to 16 and 32 pF at C_S = 8 pF
+* ============================================================================
+* cp_shift.sp : three conversions, C_P switched in between, before trim
+* ============================================================================
+* C_P is switched onto the sense pin while the converter idles in reset, so
+* one converter, one logic run and one mismatch draw serve all three codes.
+.param vdd=1.2
+.param cs=8p cp=0 mode1=0 mode0=0 tmode=1 mode1b=0 mode0b=0 weight=62 offset=0
+.param ramp0=0 tramp=1u trst=1.2u
+.include $ROOT/benches/cells.inc
+.include $ROOT/benches/converter.inc
+
+* bench: two 16 pF parasitics closed onto sense in reset
+Vsw16 sw16 0 PWL(0 0 29.2u 0 29.25u 1)
+Vsw32 sw32 0 PWL(0 0 45.2u 0 45.25u 1)
+Ssw16 sense cp16 sw16 0 swcp
+Ssw32 sense cp32 sw32 0 swcp
+Ccp16 cp16 0 16p
+Ccp32 cp32 0 16p
+.model swcp sw vt=0.5 vh=0.1 ron=1 roff=1e13
+
+.control
+save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(done)
+tran 10n 61.2u
+
+* codes at C_P = 0, 16 and 32 pF
+set tread = 29u
+.include $ROOT/benches/readout.inc
+let code_cp0 = code
+set tread = 45u
+.include $ROOT/benches/readout.inc
+let code_cp16 = code
+set tread = 61u
+.include $ROOT/benches/readout.inc
+let code_cp32 = code
+
+let shift_lsb = abs(code_cp16 - code_cp0)
+let shift32_lsb = abs(code_cp32 - code_cp0)
+print code_cp0 code_cp16 code_cp32 fine_unit_ff
+print shift_lsb shift32_lsb
+.endc
+.end

@@ -1,0 +1,139 @@
+.. ============================================================================
+.. design_review.rst : design review of the Paucap plan
+.. ============================================================================
+
+Paucap design review
+====================
+
+1. Method
+---------
+
+The plan was reviewed twice before and during the first transistor work, by
+reviewers who had no part in it and read only the specification, the plan,
+the locked limits and the kit's model files. Each finding below is a fault
+that a concrete case shows. The first round (R1 to R10) was worked by hand
+and its fixes went into the plan before any circuit existed. The second round
+(S1 to S3) was also worked by hand, and each case was then run in the
+shortest simulation that shows it.
+
+2. Findings
+-----------
+
+The table gives each finding with its failing case, its severity, the fix and
+the test or run that covers it. Status as of now is kept in the review table
+of the documentation (Review status).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A coarse unit drawn inside the core's grid leaves the other 15 coarse
+       units and the test unit schematic; 0.1 fF of bottom-plate coupling per
+       cell puts coarse 15 about 5.8 LSB high and can read the weight as 61.
+     - high
+     - ``ccoarse_unit`` is its own cell and every coarse unit, the test unit
+       included, is an instance of it; one unit cell for both arrays.
+     - ``ratio``, ``codes``
+   * - R2
+     - Several analyses in one ngspice process with the Icarus logic restart
+       it wrongly or crash.
+     - high
+     - One ngspice process per condition; a second analysis or a second
+       logic instance in one process is refused by the simulator (run
+       below), so benches use sequential conversions in one transient.
+     - ``codes``, ``temp_shift``, ``vdd_shift``, ``ratio``
+   * - R3
+     - At the fast corner the unit is 14.45 fF, so 15 pF reads above 1023
+       and hides the other four points in the worst of five.
+     - medium
+     - The point stays a listed miss; ``in_range_error_lsb`` and the rows
+       ``codes_in_range`` and ``codes_in_range_mismatch`` judge the others.
+     - ``codes``
+   * - R4
+     - INL against C_S over the mean fine unit reads the array's gain error
+       as INL, and 30 codes above 993 read as missing.
+     - medium
+     - End-point INL and DNL over codes 0 to 993; gain error printed apart.
+     - ``model`` (not built yet)
+   * - R5
+     - The start-up figure could score a conversion begun half-way up the
+       supply ramp, and V_X can start far from V_M after power-up.
+     - high
+     - rst_n is released 1 us after the supplies settle; the logic runs a
+       16-clock reset after rst_n; no initial conditions.
+     - ``powerup``
+   * - R6
+     - A mid-rail NMOS switch is too resistive at slow and cold, and a wide
+       one leaks nanoamps at fast and hot.
+     - high
+     - NMOS T-switch whose middle node is held at a V_M replica while open.
+     - ``az_loop``, ``cp_shift``, ``temp_shift``
+   * - R7
+     - The integer trim leaves a residual offset eps, and the weight reads
+       wrong once abs(eps + delta) reaches 0.5.
+     - high
+     - eps kept under 0.2 LSB; the ratio bench prints the zero-input code.
+     - ``ratio``, ``codes``
+   * - R8
+     - With V_M up to 0.55 vdda, V_X reached 1.02 vdda at C_S = C_P = 0,
+       where a PMOS switch at V_X conducts.
+     - medium
+     - V_M in 0.4 to 0.5 vdda and an NMOS-only switch at V_X.
+     - ``cp_shift``, ``convert``
+   * - R9
+     - The half-clock decision window was overspent at slow with 51 pF.
+     - medium
+     - 60 ns DAC settling, 400 ns chain resolution, a 0.1 LSB decision term.
+     - ``codes``, ``cp_shift``
+   * - R10
+     - About 110 conversions at 90 s each exceed the CI budget.
+     - medium
+     - One conversion in at most 60 s on one core; quiet reset at the
+       operating point; six-trial trims.
+     - CI wall time
+   * - S1
+     - One trim reading with noise: at eps = 0.2 and delta = 0.01 a
+       0.1 LSB rms decision noise flips the test or zero reading often
+       enough to mistrim several percent of parts by one weight step, which
+       is about 15 LSB at 15 pF. Transient runs have no device noise, so no
+       transistor bench sees it.
+     - high
+     - Each trim reading is the median of 15 conversions in its mode. The
+       procedure is to be checked on the model with its noise on.
+     - ``model`` (not built yet)
+   * - S2
+     - The start and mode handshake was undefined: a mode latched when the
+       reset began would convert the sensor in place of the zero reading.
+     - high
+     - start is sampled in idle and in the reset after rst_n (remembered
+       there), mode is latched with it, start is ignored during a
+       conversion, and only rst_n aborts.
+     - ``handshake``
+   * - S3
+     - The 15 pF miss at the fast corner also fixes ``codes_mismatch`` at
+       its worst, so a seed that mistrims the weight changes nothing there.
+     - medium
+     - Project row ``codes_in_range_mismatch`` on ``in_range_error_lsb``
+       with five samples; the 15 pF miss listed under ``codes_mismatch``.
+     - ``codes``
+
+3. Runs
+-------
+
+The second round's cases were run as follows.
+
+* S2: ``benches/handshake.sh`` runs the logic in Icarus around a
+  charge-balance comparator. It changes the mode pins the clock after a
+  one-clock start pulse, raises start during a conversion and during the
+  reset after rst_n, and aborts with rst_n.
+* S3: the ``codes`` bench prints each point and ``in_range_error_lsb``.
+* R2: a deck with two d_cosim instances of one Icarus image stops with
+  "This VVP simulation has already run and can not be reused", so a second
+  conversion must be a second conversion of the same logic run, and a
+  second condition a second ngspice process.
