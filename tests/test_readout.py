@@ -1,0 +1,86 @@
+# ============================================================================
+# test_readout.py : tests of the conversion decks' readout lines
+# ============================================================================
+import re
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import conversion as conv  # noqa: E402
+
+# kit unit at typical: 1.5 fF/um^2 x 3.215^2 um^2 + 0.04 fF/um x 4 x 3.215 um
+UNIT_TYP_FF = 1.5 * 3.215 ** 2 + 0.04 * 4 * 3.215
+
+
+def bits(code):
+    return [(code >> bit) & 1 for bit in range(10)]
+
+
+def deck(first, second, tread, names=None):
+    """q0..q9 carry `first` until 1.2 us, then `second`; the fine array sits in xdut.xfine."""
+    names = names or [f"q{bit}" for bit in range(10)]
+    sources = []
+    for bit, (a, b) in enumerate(zip(bits(first), bits(second))):
+        sources.append(f"V{names[bit]} {names[bit]} 0 PWL(0 {a} 1.2u {a} 1.21u {b})")
+    return "\n".join([
+        "readout test",
+        ".param vdd=1.2",
+        ".include $ROOT/build/xschem/cdac_fine.spice",
+        ".subckt holder vdda vss",
+        "XFINE vdda vss top vss vss vss vss vss vss vss cdac_fine",
+        "Vtop top vss 0.5",
+        ".ends",
+        "Vdd vdda 0 {vdd}",
+        "Xdut vdda 0 holder",
+        *sources,
+        ".control",
+        "tran 10n 2u",
+        f"set tread = {tread}",
+        ".include $ROOT/benches/readout.inc",
+        "print code fine_unit_ff",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def run(text):
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / "readout.sp"
+        path.write_text(text)
+        done = subprocess.run([str(ROOT / "tools" / "ngrun"), "typ", str(path), str(Path(folder) / "run")],
+                              capture_output=True, text=True)
+        log = (Path(folder) / "run" / "run.log").read_text() if (Path(folder) / "run" / "run.log").exists() else ""
+    return done.returncode, log
+
+
+class Readout(unittest.TestCase):
+    def test_known_codes_and_unit(self):
+        status, log = run(deck(718, 301, "1u"))
+        self.assertEqual(status, 0, log[-2000:])
+        found = conv.values(log, ["code", "fine_unit_ff"])
+        self.assertEqual(found["code"], 718)
+        self.assertAlmostEqual(found["fine_unit_ff"], UNIT_TYP_FF, delta=0.002)
+
+    def test_read_time_picks_the_later_code(self):
+        status, log = run(deck(718, 301, "1.6u"))
+        self.assertEqual(status, 0, log[-2000:])
+        self.assertEqual(conv.values(log, ["code"])["code"], 301)
+
+    def test_read_outside_the_run_fails(self):
+        status, log = run(deck(718, 301, "5u"))
+        self.assertTrue(status != 0 or re.search(r"(?m)^Error", log), "a read after the run's end gave no error")
+
+    def test_missing_bit_fails(self):
+        names = [f"q{bit}" for bit in range(10)]
+        names[5] = "qx"
+        status, log = run(deck(718, 301, "1u", names))
+        self.assertTrue(status != 0 or re.search(r"(?m)^Error", log), "a missing code bit gave no error")
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -13,3 +13,14 @@ and does not damp the chain's internal loops.
 signoff/paucap.toml sets method=gear for every run. gear with reltol=1e-4 also
 finishes but takes 76 s against 42 s for one conversion at typ, which is over
 the 60 s budget, so reltol stays at its default.
+
+## Second failure
+With gear, the slow-process runs at -40 C still stopped with "timestep too
+small": convert.sp at 17.2 us with the first chain, and vdd_shift's 1.32 V run
+at 1.17 us, during the chain's power-up, with the reworked one.
+
+## Fix
+abstol=1e-10 (a 100 pA current tolerance, against currents of microamps in the
+chain and milliamps in the excitation driver) clears both at no cost in run
+time (40 s for convert.sp at typ, the same code). chgtol=1e-16 also clears
+them but takes 61 s, over the 60 s budget.
