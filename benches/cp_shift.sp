@@ -4,6 +4,8 @@ Paucap cp_shift: code shift as C_P steps from 0 to 16 and 32 pF at C_S = 8 pF
 * ============================================================================
 * C_P is switched onto the sense pin while the converter idles in reset, so
 * one converter, one logic run and one mismatch draw serve all three codes.
+* The switched parasitics start uncharged; 1 kOhm of cable resistance spreads
+* their step on the sense node over some 20 ns, which the reset then settles.
 .param vdd=1.2
 .param cs=8p cp=0 mode1=0 mode0=0 tmode=1 mode1b=0 mode0b=0 weight=62 offset=0
 .param ramp0=0 tramp=1u trst=1.2u
@@ -17,7 +19,7 @@ Ssw16 sense cp16 sw16 0 swcp
 Ssw32 sense cp32 sw32 0 swcp
 Ccp16 cp16 0 16p
 Ccp32 cp32 0 16p
-.model swcp sw vt=0.5 vh=0.1 ron=1 roff=1e13
+.model swcp sw vt=0.5 vh=0.1 ron=1k roff=1e13
 
 .control
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(done)

@@ -133,7 +133,9 @@ The second round's cases were run as follows.
   one-clock start pulse, raises start during a conversion and during the
   reset after rst_n, and aborts with rst_n.
 * S3: the ``codes`` bench prints each point and ``in_range_error_lsb``.
-* R2: a deck with two d_cosim instances of one Icarus image stops with
-  "This VVP simulation has already run and can not be reused", so a second
-  conversion must be a second conversion of the same logic run, and a
-  second condition a second ngspice process.
+* R2: a deck with two transients on one Icarus image
+  (``tests/cases/cosim_second_analysis.sp``) prints "This VVP simulation has
+  already run and can not be reused" and reads a stale output in the second
+  transient; two d_cosim instances of one image in one deck fail the same
+  way. A second conversion is therefore a second conversion of the same
+  logic run, and a second condition a second ngspice process.

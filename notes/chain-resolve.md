@@ -48,3 +48,32 @@ at 52 pF by up to 154 ns (slow). Most of the time is I1 leaving the rail:
 i1o moves 0.6 V on about 60 fF (C_out plus the Miller capacitance to vx)
 with a net current that shrinks to gm x delta near the end. Open: limit I1's
 swing (clamp i1o near V_M) or raise gm/C_out.
+
+## Third cut: swing limits tried (not adopted)
+Waveforms (chain_resolve.sp, up at 52 pF, typ): i1o leaves 1.086 V, then
+approaches its final value (V_M - 6.7 mV, A0 x 35 uV) with a time constant of
+about 80 ns, against 44 ns for A0 C_out/gm from chain_ac.sp. I2 only starts
+to move once i1o is within a few mV of V_M2, so the time goes as
+tau x ln(V0/(A0 x delta)): a clamp at 0.25 V saves about one tau, not more.
+All figures below: chain_resolve.sp, 52 pF cases only, slow.
+
+| variant | up (ns) | down (ns) | A0 fast (chain_ac.sp) |
+|---|---|---|---|
+| second cut | 554 | 548 | 97.8 |
+| diode-connected NMOS + PMOS, i1o to vm1 | 95 | 558 | - |
+| PMOS follower on i1o, gate on the replica node bq | 468 | 560 | 96.1 |
+| MC L 1u, MP L 0.4u (all stages) | 732 | 702 | 109.9 |
+| both of the above | 598 | 718 | 107.4 |
+
+- Diodes to vm1: the clamp current (the header's excess, microamps) flows
+  into the replica node, which moves by 24 mV; at the trial the cascode gate
+  is off by that much, i1o undershoots to 0.32 V and comes back. The 95 ns is
+  that overshoot, which has the sign of the previous trial: rejected.
+- PMOS follower (1u/0.5u, drain at vss, gate at REP1's stack node bq, about
+  Vtp below V_M): takes 86 ns off the rising case; no counterpart was found
+  for the falling case (every gate node at hand leaves an NMOS follower on at
+  V_M, or clamps only a threshold below it). Costs 1.7 in A0 at fast.
+- Longer MC and MP raise A0 at every corner; at slow A0 grows most, and with
+  it the time constant A0 C_out/gm.
+Open: a falling-side clamp with a level-shifted gate (a replica whose trip
+is about 0.15 V below V_M), and an A0 that spreads less over the corners.

@@ -26,3 +26,14 @@ the switch; the chain's input takes
 0.002 fC. The path is on the switch's vx side (most likely the junctions of
 M1 and the dummy, forward-biased at 125 C), not in the chain. Raising V_M at fast by
 about 0.1 V (V_X would then stay above vss) is the chain-side fix; not done.
+
+## A0 at fast (chain_ac.sp, fast)
+| variant | A0 | gm (uS) | C_out (fF) |
+|---|---|---|---|
+| second cut | 97.8 | 166 | 40 |
+| MP L 0.2u to 0.4u (I1, I2, replicas) | 98.7 | 166 | - |
+| and MC L 0.5u to 1u (all stages) | 109.9 | 165 | 43 |
+| MC W 48u to 24u (typ) | 96.9 (typ) | 170 | 33 |
+At fast the NMOS side sets the output resistance. Longer MC gives the margin
+at fast but raises A0 at slow more, and the 52 pF resolution at slow goes
+from 554 to 732 ns (chain_resolve.sp): not adopted.
