@@ -1,4 +1,7 @@
 cosim second analysis: one Icarus run, two transients
+* Run from a folder holding cosim_probe.vvp (iverilog -g2012 -o cosim_probe.vvp
+* tests/cases/cosim_probe.v). ya reads 1; yb, from the second transient, should
+* read 1 as well and reads 0.
 V0 a0 0 PULSE(0 1 10n 1n 1n 100n 1000n)
 V1 a1 0 0
 V2 a2 0 0

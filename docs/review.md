@@ -16,7 +16,7 @@ on schematics; block figures are from the block benches named, run at typ, slow 
 | R7 | residual offset and the weight reading | `ratio`, `codes` | zero-input code 0 and weight 62 at every corner; `codes_typ` 0.573 LSB. The residual eps itself is not measured to 0.2 LSB |
 | R8 | V_X window top and a PMOS switch | `cp_shift`, `convert`; NMOS-only switch | switch NMOS-only; I1's trip point sits below the 0.4-0.5 vdda window at typ and fast (`chain_trip_point` in `signoff/pending`), which lowers the top of the V_X window |
 | R9 | decision window overspent | `codes`, `cp_shift`, chain bench `chain_resolve` | partly: the largest fine bit settles in 6.2 ns and a coarse unit in 6.3 ns at slow (`dac_settle`); the chain resolves 0.1 LSB from the opposite rail at 52 pF in 414-554 ns against 400 ns (`chain_resolve` in `signoff/pending`); every locked conversion row is met |
-| R10 | run budget | README simulation-time table | met: one conversion takes 40 s alone on one core at typ (`convert`), 54 to 62 s with eight runs sharing eight cores; the whole sign-off takes about 11 minutes on eight cores |
+| R10 | run budget | simulation-time table of the project overview (Paucap, section 4) | met: one conversion takes 49 s alone on one core at typ (`convert`), 55 to 68 s with eight runs sharing eight cores; the whole sign-off took 700 s on eight cores |
 | S1 | one noisy trim reading mistrims the weight | `model` with noise | not built yet (`signoff/pending`): the rule, each trim reading the median of 15 conversions, is part of the model's description |
 | S2 | start and mode handshake undefined | `handshake` bench, row `logic_handshake` | fixed: start is sampled in idle and in the reset after rst_n, where it is remembered; mode is latched with it; start is ignored during a conversion; only rst_n aborts; 0 failures |
 | S3 | the 15 pF miss hides mismatch at the fast corner | row `codes_in_range_mismatch` | fixed: the row holds `in_range_error_lsb` over five seeds (0.847 LSB worst). The sign-off draws mismatch samples at the typical corner only, where 15 pF is in range, so `codes_mismatch` is met (0.847 LSB) and has no miss to list |
