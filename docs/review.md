@@ -3,7 +3,10 @@
 The design review of the plan is recorded in the design review document (Paucap design review,
 section 2). The table below gives, for each finding, the bench, test or run that covers it and its
 status in the present design. Figures are from the sign-off run named in the project overview (Paucap, section 2),
-on schematics; block figures are from the block benches named, run at typ, slow and fast.
+on schematics. Block figures are from the block benches named, each run at typ, slow and fast
+with `tools/ngrun CORNER benches/NAME.sp` on the schematics of commit 584c61a, which the block
+benches' last runs used unchanged. The 49 s conversion time is from `signoff sim
+signoff/paucap.toml convert --corner typ_1p20V_27C` on the same commit.
 
 | Id | Finding | Covered by | Status |
 |---|---|---|---|
