@@ -11,7 +11,7 @@ NETLISTS  = $(LEAVES:%=build/xschem/%.spice)
 
 .PHONY: all netlist clean
 
-all: netlist cosim
+all: netlist cosim layout
 
 # xschem leaves
 netlist: $(NETLISTS)
@@ -27,6 +27,21 @@ build/xschem:
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+# layout: one Magic Tcl script a drawn cell, written to build/layout/CELL.gds
+# ----------------------------------------------------------------------------
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN   = $(patsubst layout/%.tcl,%,$(filter-out layout/common.tcl,$(wildcard layout/*.tcl)))
+
+.PHONY: layout
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl $(wildcard layout/common.tcl)
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null \
+	  || { tail -20 $*.log; exit 1; }
+	@test -s $@ || { echo "layout of $* wrote no GDS"; tail -20 build/layout/$*.log; exit 1; }
 
 # logic for ngspice's d_cosim (Icarus)
 .PHONY: cosim

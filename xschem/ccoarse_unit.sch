@@ -5,16 +5,16 @@ V {}
 S {}
 E {}
 T {ccoarse_unit: 62 MIM units on one driven plate} -400 -500 0 0 0.4 0.4 {}
-C {iopin.sym} -900 -400 0 0 {name=p1 lab=vdda}
+C {iopin.sym} -900 -400 0 0 {name=p1 lab=vref}
 C {iopin.sym} -900 -360 0 0 {name=p2 lab=vss}
 C {iopin.sym} -900 -320 0 0 {name=p3 lab=top}
 C {ipin.sym} -900 -280 0 0 {name=p4 lab=in}
-T {driver: input high puts bp at vdda} -420 -170 0 0 0.2 0.2 {}
+T {driver: input high puts bp at vref} -420 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 -70 0 0 {name=MP1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -420 -70 0 0 {name=l1 sig_type=std_logic lab=in}
 C {lab_pin.sym} -380 -40 0 0 {name=l2 sig_type=std_logic lab=mid}
-C {lab_pin.sym} -380 -100 0 0 {name=l3 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} -380 -70 0 0 {name=l4 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} -380 -100 0 0 {name=l3 sig_type=std_logic lab=vref}
+C {lab_pin.sym} -380 -70 0 0 {name=l4 sig_type=std_logic lab=vref}
 T {drives 6 fF of MP2/MN2} -340 -80 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 70 0 0 {name=MN1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -420 70 0 0 {name=l5 sig_type=std_logic lab=in}
@@ -25,8 +25,8 @@ T {drives 6 fF of MP2/MN2} -340 60 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -80 -70 0 0 {name=MP2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -100 -70 0 0 {name=l9 sig_type=std_logic lab=mid}
 C {lab_pin.sym} -60 -40 0 0 {name=l10 sig_type=std_logic lab=bp}
-C {lab_pin.sym} -60 -100 0 0 {name=l11 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} -60 -70 0 0 {name=l12 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} -60 -100 0 0 {name=l11 sig_type=std_logic lab=vref}
+C {lab_pin.sym} -60 -70 0 0 {name=l12 sig_type=std_logic lab=vref}
 T {1.1 pF at wcs, tau 1 ns at slow} -20 -80 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -80 70 0 0 {name=MN2 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -100 70 0 0 {name=l13 sig_type=std_logic lab=mid}

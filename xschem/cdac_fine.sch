@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {cdac_fine: 6-bit binary MIM array with plate drivers} -400 -700 0 0 0.4 0.4 {}
-C {iopin.sym} -900 -600 0 0 {name=p1 lab=vdda}
+C {iopin.sym} -900 -600 0 0 {name=p1 lab=vref}
 C {iopin.sym} -900 -560 0 0 {name=p2 lab=vss}
 C {iopin.sym} -900 -520 0 0 {name=p3 lab=top}
 C {ipin.sym} -900 -480 0 0 {name=p4 lab=b5}
@@ -15,12 +15,12 @@ C {ipin.sym} -900 -360 0 0 {name=p7 lab=b2}
 C {ipin.sym} -900 -320 0 0 {name=p8 lab=b1}
 C {ipin.sym} -900 -280 0 0 {name=p9 lab=b0}
 C {ipin.sym} -900 -240 0 0 {name=p10 lab=ped}
-T {bit 5 driver: input high puts bp5 at vdda} -420 -470 0 0 0.2 0.2 {}
+T {bit 5 driver: input high puts bp5 at vref} -420 -470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 -370 0 0 {name=MP1_5 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -420 -370 0 0 {name=l1 sig_type=std_logic lab=b5}
 C {lab_pin.sym} -380 -340 0 0 {name=l2 sig_type=std_logic lab=d5}
-C {lab_pin.sym} -380 -400 0 0 {name=l3 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} -380 -370 0 0 {name=l4 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} -380 -400 0 0 {name=l3 sig_type=std_logic lab=vref}
+C {lab_pin.sym} -380 -370 0 0 {name=l4 sig_type=std_logic lab=vref}
 T {drives 3 fF of MP2/MN2} -340 -380 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 -230 0 0 {name=MN1_5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -420 -230 0 0 {name=l5 sig_type=std_logic lab=b5}
@@ -31,8 +31,8 @@ T {drives 3 fF of MP2/MN2} -340 -240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -80 -370 0 0 {name=MP2_5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -100 -370 0 0 {name=l9 sig_type=std_logic lab=d5}
 C {lab_pin.sym} -60 -340 0 0 {name=l10 sig_type=std_logic lab=bp5}
-C {lab_pin.sym} -60 -400 0 0 {name=l11 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} -60 -370 0 0 {name=l12 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} -60 -400 0 0 {name=l11 sig_type=std_logic lab=vref}
+C {lab_pin.sym} -60 -370 0 0 {name=l12 sig_type=std_logic lab=vref}
 T {0.6 pF at wcs, tau 1 ns at slow} -20 -380 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -80 -230 0 0 {name=MN2_5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -100 -230 0 0 {name=l13 sig_type=std_logic lab=d5}
@@ -40,12 +40,12 @@ C {lab_pin.sym} -60 -260 0 0 {name=l14 sig_type=std_logic lab=bp5}
 C {lab_pin.sym} -60 -200 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -60 -230 0 0 {name=l16 sig_type=std_logic lab=vss}
 T {pull-down, 1.5 kOhm at slow} -20 -240 0 0 0.15 0.15 {}
-T {bit 4 driver: input high puts bp4 at vdda} -420 -90 0 0 0.2 0.2 {}
+T {bit 4 driver: input high puts bp4 at vref} -420 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 10 0 0 {name=MP1_4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -420 10 0 0 {name=l17 sig_type=std_logic lab=b4}
 C {lab_pin.sym} -380 40 0 0 {name=l18 sig_type=std_logic lab=d4}
-C {lab_pin.sym} -380 -20 0 0 {name=l19 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} -380 10 0 0 {name=l20 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} -380 -20 0 0 {name=l19 sig_type=std_logic lab=vref}
+C {lab_pin.sym} -380 10 0 0 {name=l20 sig_type=std_logic lab=vref}
 T {minimum} -340 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 150 0 0 {name=MN1_4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -420 150 0 0 {name=l21 sig_type=std_logic lab=b4}
@@ -56,8 +56,8 @@ T {minimum} -340 140 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -80 10 0 0 {name=MP2_4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -100 10 0 0 {name=l25 sig_type=std_logic lab=d4}
 C {lab_pin.sym} -60 40 0 0 {name=l26 sig_type=std_logic lab=bp4}
-C {lab_pin.sym} -60 -20 0 0 {name=l27 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} -60 10 0 0 {name=l28 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} -60 -20 0 0 {name=l27 sig_type=std_logic lab=vref}
+C {lab_pin.sym} -60 10 0 0 {name=l28 sig_type=std_logic lab=vref}
 T {half of bit 5} -20 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -80 150 0 0 {name=MN2_4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -100 150 0 0 {name=l29 sig_type=std_logic lab=d4}
@@ -65,12 +65,12 @@ C {lab_pin.sym} -60 120 0 0 {name=l30 sig_type=std_logic lab=bp4}
 C {lab_pin.sym} -60 180 0 0 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -60 150 0 0 {name=l32 sig_type=std_logic lab=vss}
 T {half of bit 5} -20 140 0 0 0.15 0.15 {}
-T {bit 3 driver: input high puts bp3 at vdda} -420 290 0 0 0.2 0.2 {}
+T {bit 3 driver: input high puts bp3 at vref} -420 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 390 0 0 {name=MP1_3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -420 390 0 0 {name=l33 sig_type=std_logic lab=b3}
 C {lab_pin.sym} -380 420 0 0 {name=l34 sig_type=std_logic lab=d3}
-C {lab_pin.sym} -380 360 0 0 {name=l35 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} -380 390 0 0 {name=l36 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} -380 360 0 0 {name=l35 sig_type=std_logic lab=vref}
+C {lab_pin.sym} -380 390 0 0 {name=l36 sig_type=std_logic lab=vref}
 T {minimum} -340 380 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 530 0 0 {name=MN1_3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -420 530 0 0 {name=l37 sig_type=std_logic lab=b3}
@@ -81,8 +81,8 @@ T {minimum} -340 520 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -80 390 0 0 {name=MP2_3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -100 390 0 0 {name=l41 sig_type=std_logic lab=d3}
 C {lab_pin.sym} -60 420 0 0 {name=l42 sig_type=std_logic lab=bp3}
-C {lab_pin.sym} -60 360 0 0 {name=l43 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} -60 390 0 0 {name=l44 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} -60 360 0 0 {name=l43 sig_type=std_logic lab=vref}
+C {lab_pin.sym} -60 390 0 0 {name=l44 sig_type=std_logic lab=vref}
 T {8 units} -20 380 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -80 530 0 0 {name=MN2_3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -100 530 0 0 {name=l45 sig_type=std_logic lab=d3}
@@ -90,12 +90,12 @@ C {lab_pin.sym} -60 500 0 0 {name=l46 sig_type=std_logic lab=bp3}
 C {lab_pin.sym} -60 560 0 0 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -60 530 0 0 {name=l48 sig_type=std_logic lab=vss}
 T {8 units} -20 520 0 0 0.15 0.15 {}
-T {bit 2 driver: input high puts bp2 at vdda} -420 670 0 0 0.2 0.2 {}
+T {bit 2 driver: input high puts bp2 at vref} -420 670 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 770 0 0 {name=MP1_2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -420 770 0 0 {name=l49 sig_type=std_logic lab=b2}
 C {lab_pin.sym} -380 800 0 0 {name=l50 sig_type=std_logic lab=d2}
-C {lab_pin.sym} -380 740 0 0 {name=l51 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} -380 770 0 0 {name=l52 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} -380 740 0 0 {name=l51 sig_type=std_logic lab=vref}
+C {lab_pin.sym} -380 770 0 0 {name=l52 sig_type=std_logic lab=vref}
 T {minimum, 1 fF input} -340 760 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 910 0 0 {name=MN1_2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -420 910 0 0 {name=l53 sig_type=std_logic lab=b2}
@@ -106,8 +106,8 @@ T {minimum, 1 fF input} -340 900 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -80 770 0 0 {name=MP2_2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -100 770 0 0 {name=l57 sig_type=std_logic lab=d2}
 C {lab_pin.sym} -60 800 0 0 {name=l58 sig_type=std_logic lab=bp2}
-C {lab_pin.sym} -60 740 0 0 {name=l59 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} -60 770 0 0 {name=l60 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} -60 740 0 0 {name=l59 sig_type=std_logic lab=vref}
+C {lab_pin.sym} -60 770 0 0 {name=l60 sig_type=std_logic lab=vref}
 T {minimum, 2x for hole mobility} -20 760 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -80 910 0 0 {name=MN2_2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -100 910 0 0 {name=l61 sig_type=std_logic lab=d2}
@@ -115,12 +115,12 @@ C {lab_pin.sym} -60 880 0 0 {name=l62 sig_type=std_logic lab=bp2}
 C {lab_pin.sym} -60 940 0 0 {name=l63 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -60 910 0 0 {name=l64 sig_type=std_logic lab=vss}
 T {minimum} -20 900 0 0 0.15 0.15 {}
-T {bit 1 driver: input high puts bp1 at vdda} -420 1050 0 0 0.2 0.2 {}
+T {bit 1 driver: input high puts bp1 at vref} -420 1050 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 1150 0 0 {name=MP1_1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -420 1150 0 0 {name=l65 sig_type=std_logic lab=b1}
 C {lab_pin.sym} -380 1180 0 0 {name=l66 sig_type=std_logic lab=d1}
-C {lab_pin.sym} -380 1120 0 0 {name=l67 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} -380 1150 0 0 {name=l68 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} -380 1120 0 0 {name=l67 sig_type=std_logic lab=vref}
+C {lab_pin.sym} -380 1150 0 0 {name=l68 sig_type=std_logic lab=vref}
 T {minimum, 1 fF input} -340 1140 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 1290 0 0 {name=MN1_1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -420 1290 0 0 {name=l69 sig_type=std_logic lab=b1}
@@ -131,8 +131,8 @@ T {minimum, 1 fF input} -340 1280 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -80 1150 0 0 {name=MP2_1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -100 1150 0 0 {name=l73 sig_type=std_logic lab=d1}
 C {lab_pin.sym} -60 1180 0 0 {name=l74 sig_type=std_logic lab=bp1}
-C {lab_pin.sym} -60 1120 0 0 {name=l75 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} -60 1150 0 0 {name=l76 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} -60 1120 0 0 {name=l75 sig_type=std_logic lab=vref}
+C {lab_pin.sym} -60 1150 0 0 {name=l76 sig_type=std_logic lab=vref}
 T {minimum, 2x for hole mobility} -20 1140 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -80 1290 0 0 {name=MN2_1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -100 1290 0 0 {name=l77 sig_type=std_logic lab=d1}
@@ -140,12 +140,12 @@ C {lab_pin.sym} -60 1260 0 0 {name=l78 sig_type=std_logic lab=bp1}
 C {lab_pin.sym} -60 1320 0 0 {name=l79 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -60 1290 0 0 {name=l80 sig_type=std_logic lab=vss}
 T {minimum} -20 1280 0 0 0.15 0.15 {}
-T {bit 0 driver: input high puts bp0 at vdda} -420 1430 0 0 0.2 0.2 {}
+T {bit 0 driver: input high puts bp0 at vref} -420 1430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 1530 0 0 {name=MP1_0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -420 1530 0 0 {name=l81 sig_type=std_logic lab=b0}
 C {lab_pin.sym} -380 1560 0 0 {name=l82 sig_type=std_logic lab=d0}
-C {lab_pin.sym} -380 1500 0 0 {name=l83 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} -380 1530 0 0 {name=l84 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} -380 1500 0 0 {name=l83 sig_type=std_logic lab=vref}
+C {lab_pin.sym} -380 1530 0 0 {name=l84 sig_type=std_logic lab=vref}
 T {minimum, 1 fF input} -340 1520 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 1670 0 0 {name=MN1_0 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -420 1670 0 0 {name=l85 sig_type=std_logic lab=b0}
@@ -156,8 +156,8 @@ T {minimum, 1 fF input} -340 1660 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -80 1530 0 0 {name=MP2_0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -100 1530 0 0 {name=l89 sig_type=std_logic lab=d0}
 C {lab_pin.sym} -60 1560 0 0 {name=l90 sig_type=std_logic lab=bp0}
-C {lab_pin.sym} -60 1500 0 0 {name=l91 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} -60 1530 0 0 {name=l92 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} -60 1500 0 0 {name=l91 sig_type=std_logic lab=vref}
+C {lab_pin.sym} -60 1530 0 0 {name=l92 sig_type=std_logic lab=vref}
 T {minimum, 2x for hole mobility} -20 1520 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -80 1670 0 0 {name=MN2_0 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -100 1670 0 0 {name=l93 sig_type=std_logic lab=d0}
@@ -165,12 +165,12 @@ C {lab_pin.sym} -60 1640 0 0 {name=l94 sig_type=std_logic lab=bp0}
 C {lab_pin.sym} -60 1700 0 0 {name=l95 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -60 1670 0 0 {name=l96 sig_type=std_logic lab=vss}
 T {minimum} -20 1660 0 0 0.15 0.15 {}
-T {pedestal driver: input high puts bpp at vdda} -420 1810 0 0 0.2 0.2 {}
+T {pedestal driver: input high puts bpp at vref} -420 1810 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 1910 0 0 {name=MP1_P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -420 1910 0 0 {name=l97 sig_type=std_logic lab=ped}
 C {lab_pin.sym} -380 1940 0 0 {name=l98 sig_type=std_logic lab=dp}
-C {lab_pin.sym} -380 1880 0 0 {name=l99 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} -380 1910 0 0 {name=l100 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} -380 1880 0 0 {name=l99 sig_type=std_logic lab=vref}
+C {lab_pin.sym} -380 1910 0 0 {name=l100 sig_type=std_logic lab=vref}
 T {minimum, 1 fF input} -340 1900 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 2050 0 0 {name=MN1_P l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -420 2050 0 0 {name=l101 sig_type=std_logic lab=ped}
@@ -181,8 +181,8 @@ T {minimum, 1 fF input} -340 2040 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -80 1910 0 0 {name=MP2_P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -100 1910 0 0 {name=l105 sig_type=std_logic lab=dp}
 C {lab_pin.sym} -60 1940 0 0 {name=l106 sig_type=std_logic lab=bpp}
-C {lab_pin.sym} -60 1880 0 0 {name=l107 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} -60 1910 0 0 {name=l108 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} -60 1880 0 0 {name=l107 sig_type=std_logic lab=vref}
+C {lab_pin.sym} -60 1910 0 0 {name=l108 sig_type=std_logic lab=vref}
 T {minimum, 2x for hole mobility} -20 1900 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -80 2050 0 0 {name=MN2_P l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -100 2050 0 0 {name=l109 sig_type=std_logic lab=dp}
