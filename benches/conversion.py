@@ -16,6 +16,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "benches" / "converter.inc"
 READOUT = ROOT / "benches" / "readout.inc"
+UNIT = ROOT / "benches" / "unit.inc"
 LOGIC = ROOT / "build" / "rtl" / "paucap_cosim.vvp"
 
 # times of the fixture's conversions (clock edges at 0.5 us + n us)
@@ -23,6 +24,9 @@ CONVERT_READ = 29e-6      # first conversion, modes 00 and 11
 MEASURE_READ = 25e-6      # first conversion, modes 01 and 10
 MEASURE2_READ = 37e-6     # second conversion, modes 01 and 10
 MODE_SWITCH = 25.0e-6     # between the two trim conversions
+UNIT_HOLD = 29.2e-6       # sense pin held from here for the second conversion
+UNIT_END = 44.5e-6        # last clock edge of that conversion (unit.inc)
+HOLD_LEVEL = 0.25         # below every trip point, so every trial is kept
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|"
@@ -94,14 +98,16 @@ def deck(conditions, title, params, tran_stop, control, vdd=None, temp=None):
     if temp is not None:
         lines.append(f".temp {temp}")
     if vdd is not None:
-        lines.append(f".param vdd={vdd}")
+        lines.append(f".param vdd={vdd} vref={vdd} vddd={vdd}")
     settings = {"tmode": 1, "mode1b": params["mode1"], "mode0b": params["mode0"],
-                "ramp0": 0, "tramp": "1u", "trst": "1.2u"} | params
+                "ramp0": 0, "tramp": "1u", "trst": "1.2u", "tunit": 1, "vhold": HOLD_LEVEL,
+                "tstepa": 1, "dstepa": 0, "tstepr": 1, "dstepr": 0} | params
     lines += [f".param {name}={value}" for name, value in settings.items()]
     lines += [f".include {conditions.netlist}", fixture]
-    lines += [".control", "save " + " ".join(f"v(q{bit})" for bit in range(10)),
-              f"tran 10n {tran_stop:.6g}", *control, ".endc", ".end"]
-    return "\n".join(lines).replace(".include $ROOT/benches/readout.inc", readout) + "\n"
+    saved = " ".join(f"v(q{bit})" for bit in range(10)) + " v(qhold) v(vref)"
+    lines += [".control", "save " + saved, f"tran 10n {tran_stop:.6g}", *control, ".endc", ".end"]
+    text = "\n".join(lines).replace(".include $ROOT/benches/unit.inc", UNIT.read_text())
+    return text.replace(".include $ROOT/benches/readout.inc", readout) + "\n"
 
 
 def simulate(conditions, name, text):
@@ -126,7 +132,13 @@ def simulate(conditions, name, text):
 
 
 def read_code(at):
-    return ["set tread = " + f"{at:.6g}", ".include $ROOT/benches/readout.inc", "print code fine_unit_ff"]
+    return ["set tread = " + f"{at:.6g}", ".include $ROOT/benches/readout.inc", "print code"]
+
+
+def read_unit():
+    """Fine unit by charge from the held conversion that follows the first one."""
+    return ["let scored_code = code", f"set tunit_end = {UNIT_END:.6g}", ".include $ROOT/benches/unit.inc",
+            "let code = scored_code", "print code fine_unit_ff"]
 
 
 def measure_trim(conditions, cs="8p", cp="8p"):
@@ -141,13 +153,19 @@ def measure_trim(conditions, cs="8p", cp="8p"):
     return found["zero_code"], found["test_code"]
 
 
-def convert(conditions, name, cs, cp="8p", weight=62, offset=0, vdd=None, temp=None):
-    """One mode-00 conversion; returns (code, fine unit in fF)."""
+def convert(conditions, name, cs, cp="8p", weight=62, offset=0, vdd=None, temp=None, unit=False):
+    """One mode-00 conversion; returns (code, fine unit in fF), the unit only
+    where `unit` asks for the held conversion that measures it, else None."""
     params = {"cs": cs, "cp": cp, "mode1": 0, "mode0": 0, "weight": weight, "offset": offset}
-    text = deck(conditions, f"conversion {name}", params, CONVERT_READ + 0.2e-6, read_code(CONVERT_READ),
-                vdd=vdd, temp=temp)
-    found = values(simulate(conditions, name, text), ["code", "fine_unit_ff"])
-    return found["code"], found["fine_unit_ff"]
+    control = read_code(CONVERT_READ)
+    stop = CONVERT_READ + 0.2e-6
+    if unit:
+        params |= {"tunit": f"{UNIT_HOLD:.6g}"}
+        control += read_unit()
+        stop = UNIT_END + 0.7e-6
+    text = deck(conditions, f"conversion {name}", params, stop, control, vdd=vdd, temp=temp)
+    found = values(simulate(conditions, name, text), ["code"] + (["fine_unit_ff"] if unit else []))
+    return found["code"], found.get("fine_unit_ff")
 
 
 def farads(text):

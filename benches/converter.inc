@@ -11,15 +11,23 @@
 * point at ss, -40 C does not converge from the full supply, and the 16-clock
 * reset after rst_n settles the sense node from wherever the ramp leaves it.
 *   trst           rst_n is released at trst
+*   tunit vhold    from tunit on, the sense pin is held at vhold through the
+*                  ammeter vhold (fine unit by charge, unit.inc)
+*   tstepa dstepa  vdda steps by dstepa at tstepa and back 12 us later
+*   tstepr dstepr  vref steps by dstepr at tstepr and back 12 us later
 
 .include $ROOT/spice/paucap.spice
 
 * ----------------------------------------------------------------------------
 * supplies through 1 Ohm
 * ----------------------------------------------------------------------------
-Vdda  vdda_s 0 PWL(0 {ramp0 * vdd} {tramp} {vdd})
+Vdda  vdda_r 0 PWL(0 {ramp0 * vdd} {tramp} {vdd})
+Vsta  vdda_s vdda_r PWL(0 0 {tstepa} 0 {tstepa + 2n} {dstepa} {tstepa + 12u} {dstepa} {tstepa + 12.002u} 0)
 Rdda  vdda_s vdda 1
-Vddd  vddd_s 0 PWL(0 {ramp0 * vdd} {tramp} {vdd})
+Vref  vref_r 0 PWL(0 {ramp0 * vref} {tramp} {vref})
+Vstr  vref_s vref_r PWL(0 0 {tstepr} 0 {tstepr + 2n} {dstepr} {tstepr + 12u} {dstepr} {tstepr + 12.002u} 0)
+Rref  vref_s vref 1
+Vddd  vddd_s 0 PWL(0 {ramp0 * vddd} {tramp} {vddd})
 Rddd  vddd_s vddd 1
 
 * ----------------------------------------------------------------------------
@@ -30,36 +38,49 @@ Rs    exc plate 1k
 Cs    plate sense {cs}
 Cp    sense 0 {max(cp, 1f)}
 
+* sense pin held for the fine unit by charge; 10 Ohm to the held level
+Vunit unit_on 0 PWL(0 0 {tunit} 0 {tunit + 10n} 1)
+Sunit sense held unit_on 0 swunit
+Vhold held 0 {vhold}
+.model swunit sw vt=0.5 vh=0.1 ron=10 roff=1e13
+
+* charge into the held level, 1 mV per pC
+* meas integ on a gear run is off by up to 1.4 %; an integrating capacitor
+* shares the simulator's own discretisation, so its voltage is the charge.
+Fhold 0 qhold Vhold 1
+Chold qhold 0 1n
+Rhold qhold 0 1t
+
 * ----------------------------------------------------------------------------
 * logic: 1 MHz clock with 2 ns edges, reset, start held high
 * ----------------------------------------------------------------------------
-Vclk   clk_a   0 PULSE(0 {vdd} 0.5u 2n 2n 498n 1u)
-Vrst   rstn_a  0 PWL(0 0 {trst} 0 {trst + 2n} {vdd})
-Vstart start_a 0 {vdd}
-Vmode1 mode1_a 0 PWL(0 {mode1 * vdd} {tmode} {mode1 * vdd} {tmode + 2n} {mode1b * vdd})
-Vmode0 mode0_a 0 PWL(0 {mode0 * vdd} {tmode} {mode0 * vdd} {tmode + 2n} {mode0b * vdd})
+Vclk   clk_a   0 PULSE(0 {vddd} 0.5u 2n 2n 498n 1u)
+Vrst   rstn_a  0 PWL(0 0 {trst} 0 {trst + 2n} {vddd})
+Vstart start_a 0 {vddd}
+Vmode1 mode1_a 0 PWL(0 {mode1 * vddd} {tmode} {mode1 * vddd} {tmode + 2n} {mode1b * vddd})
+Vmode0 mode0_a 0 PWL(0 {mode0 * vddd} {tmode} {mode0 * vddd} {tmode + 2n} {mode0b * vddd})
 
 * weight and offset pins
-Vw6 w6_a 0 {vdd * floor(weight / 64)}
-Vw5 w5_a 0 {vdd * (floor(weight / 32) - 2 * floor(weight / 64))}
-Vw4 w4_a 0 {vdd * (floor(weight / 16) - 2 * floor(weight / 32))}
-Vw3 w3_a 0 {vdd * (floor(weight / 8) - 2 * floor(weight / 16))}
-Vw2 w2_a 0 {vdd * (floor(weight / 4) - 2 * floor(weight / 8))}
-Vw1 w1_a 0 {vdd * (floor(weight / 2) - 2 * floor(weight / 4))}
-Vw0 w0_a 0 {vdd * (weight - 2 * floor(weight / 2))}
-Vo5 o5_a 0 {vdd * floor(offset / 32)}
-Vo4 o4_a 0 {vdd * (floor(offset / 16) - 2 * floor(offset / 32))}
-Vo3 o3_a 0 {vdd * (floor(offset / 8) - 2 * floor(offset / 16))}
-Vo2 o2_a 0 {vdd * (floor(offset / 4) - 2 * floor(offset / 8))}
-Vo1 o1_a 0 {vdd * (floor(offset / 2) - 2 * floor(offset / 4))}
-Vo0 o0_a 0 {vdd * (offset - 2 * floor(offset / 2))}
+Vw6 w6_a 0 {vddd * floor(weight / 64)}
+Vw5 w5_a 0 {vddd * (floor(weight / 32) - 2 * floor(weight / 64))}
+Vw4 w4_a 0 {vddd * (floor(weight / 16) - 2 * floor(weight / 32))}
+Vw3 w3_a 0 {vddd * (floor(weight / 8) - 2 * floor(weight / 16))}
+Vw2 w2_a 0 {vddd * (floor(weight / 4) - 2 * floor(weight / 8))}
+Vw1 w1_a 0 {vddd * (floor(weight / 2) - 2 * floor(weight / 4))}
+Vw0 w0_a 0 {vddd * (weight - 2 * floor(weight / 2))}
+Vo5 o5_a 0 {vddd * floor(offset / 32)}
+Vo4 o4_a 0 {vddd * (floor(offset / 16) - 2 * floor(offset / 32))}
+Vo3 o3_a 0 {vddd * (floor(offset / 8) - 2 * floor(offset / 16))}
+Vo2 o2_a 0 {vddd * (floor(offset / 4) - 2 * floor(offset / 8))}
+Vo1 o1_a 0 {vddd * (floor(offset / 2) - 2 * floor(offset / 4))}
+Vo0 o0_a 0 {vddd * (offset - 2 * floor(offset / 2))}
 
 * bridges into the logic
 Ain [clk_a rstn_a start_a mode0_a mode1_a w0_a w1_a w2_a w3_a w4_a w5_a w6_a
 + o0_a o1_a o2_a o3_a o4_a o5_a cmp]
 + [clk_d rstn_d start_d mode0_d mode1_d w0_d w1_d w2_d w3_d w4_d w5_d w6_d
 + o0_d o1_d o2_d o3_d o4_d o5_d cmp_d] lin
-.model lin adc_bridge in_low={0.5 * vdd} in_high={0.5 * vdd} rise_delay=1n fall_delay=1n
+.model lin adc_bridge in_low={0.5 * vddd} in_high={0.5 * vddd} rise_delay=1n fall_delay=1n
 
 * conversion logic (Icarus)
 * d_cosim gives its first node to the vector's most significant bit, so the
@@ -78,12 +99,12 @@ Aped  pedn_d  ped_d  linv
 .model linv d_inverter rise_delay=1n fall_delay=1n
 
 * chain enable, held by the hub
-Ven en_i 0 {vdd}
+Ven en_i 0 {vddd}
 
 * bridges out of the logic: only the converter's buffers are driven
 Aout [az_d exc_d test_d ped_d bc0_d bc1_d bc2_d bc3_d bf0_d bf1_d bf2_d bf3_d bf4_d bf5_d lclk_d]
 + [az_i exc_i test_i ped_i bc0_i bc1_i bc2_i bc3_i bf0_i bf1_i bf2_i bf3_i bf4_i bf5_i lclk_i] lout
-.model lout dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
+.model lout dac_bridge out_low=0 out_high={vddd} t_rise=1n t_fall=1n
 
 * code and done, read by the deck
 Acode [q0_d q1_d q2_d q3_d q4_d q5_d q6_d q7_d q8_d q9_d done_d]
@@ -104,5 +125,5 @@ Rdone done 0 1meg
 * ----------------------------------------------------------------------------
 * converter
 * ----------------------------------------------------------------------------
-Xdut vdda vddd 0 sense exc en_i az_i exc_i test_i ped_i
+Xdut vdda vref vddd 0 sense exc en_i az_i exc_i test_i ped_i
 + bc3_i bc2_i bc1_i bc0_i bf5_i bf4_i bf3_i bf2_i bf1_i bf0_i lclk_i cmp paucap

@@ -6,9 +6,10 @@ Paucap cp_shift: code shift as C_P steps from 0 to 16 and 32 pF at C_S = 8 pF
 * one converter, one logic run and one mismatch draw serve all three codes.
 * The switched parasitics start uncharged; 1 kOhm of cable resistance spreads
 * their step on the sense node over some 20 ns, which the reset then settles.
-.param vdd=1.2
+.param vdd=1.2 vref=1.2 vddd=1.2
 .param cs=8p cp=0 mode1=0 mode0=0 tmode=1 mode1b=0 mode0b=0 weight=62 offset=0
-.param ramp0=0 tramp=1u trst=1.2u
+.param ramp0=0 tramp=1u trst=1.2u tunit=1 vhold=0.25
+.param tstepa=1 dstepa=0 tstepr=1 dstepr=0
 .include $ROOT/benches/cells.inc
 .include $ROOT/benches/converter.inc
 
@@ -38,7 +39,7 @@ let code_cp32 = code
 
 let shift_lsb = abs(code_cp16 - code_cp0)
 let shift32_lsb = abs(code_cp32 - code_cp0)
-print code_cp0 code_cp16 code_cp32 fine_unit_ff
+print code_cp0 code_cp16 code_cp32
 print shift_lsb shift32_lsb
 .endc
 .end

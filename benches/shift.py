@@ -22,11 +22,10 @@ def main(kind):
     codes = []
     for end in ENDS[kind]:
         setting = {kind: end}
-        code, unit_ff = conv.convert(conditions, f"{kind}_{end:g}", "8p", weight=weight, offset=offset, **setting)
+        code, _ = conv.convert(conditions, f"{kind}_{end:g}", "8p", weight=weight, offset=offset, **setting)
         codes.append(code)
         label = f"{end:g}".replace("-", "m").replace(".", "p")
         print(f"code_{kind}_{label} = {code:g}")
-        print(f"fine_unit_ff_{kind}_{label} = {unit_ff:.6f}")
     print(f"shift_lsb = {abs(codes[1] - codes[0]):g}")
 
 

@@ -30,7 +30,7 @@ module paucap_ctrl (
 
   // reset lengths in clocks
   localparam int LONG_RESET  = 16;
-  localparam int SHORT_RESET = 3;  // plus the idle clock and half a clock of arming: 4.5 in all
+  localparam int SHORT_RESET = 3;  // the switch is closed for 3.5 clocks between conversions
 
   typedef enum logic [2:0] {
     WARM,    // reset after rst_n, start remembered
@@ -48,7 +48,8 @@ module paucap_ctrl (
   logic [9:0]  sar;          // {coarse[3:0], fine[5:0]}
   logic        first;        // first trial: one more clock of settling
   logic        fire;         // latch fires in the low half of this clock
-  logic        az_open;
+  logic        plates_on;    // DAC plates may be up: from the switch opening to the fall
+  logic        az_late;      // plates_on one half clock later
 
   wire measure = (mode_held == MODE_ZERO) || (mode_held == MODE_TEST);
   wire [3:0] last_trial = measure ? 4'd5 : 4'd9;
@@ -105,6 +106,7 @@ module paucap_ctrl (
         end
 
         IDLE: begin
+          sar <= '0;
           if (start) begin
             pending   <= 1'b1;
             mode_held <= mode;
@@ -136,7 +138,6 @@ module paucap_ctrl (
             first <= 1'b0;
             fire  <= 1'b1;
           end else if (trial == last_trial) begin
-            sar   <= '0;
             code  <= result(kept, mode_held, weight, offset);
             done  <= 1'b1;
             exc   <= 1'b1;
@@ -155,16 +156,25 @@ module paucap_ctrl (
     end
   end
 
-  // switch opens half a clock before the excitation step
+  // The switch opens half a clock before the excitation step. At the end the
+  // excitation, pedestal and test plates return at the clock edge that updates
+  // the code, the DAC plates fall half a clock later, and the switch closes
+  // half a clock after that. V_X then only rises while it floats, and I1, which
+  // sinks hard while V_X sits high, cannot pull V_X down before the plates fall.
   always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n) az_open <= 1'b0;
-    else az_open <= (state == ARM) || (state == TRIAL);
+    if (!rst_n) plates_on <= 1'b0;
+    else plates_on <= (state == ARM) || (state == TRIAL);
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) az_late <= 1'b0;
+    else az_late <= plates_on;
   end
 
   // gated latch clock: fire changes only while clk is high
   assign lclk = fire & ~clk;
-  assign az   = ~az_open;
-  assign bc   = sar[9:6];
-  assign bf   = sar[5:0];
+  assign az   = ~(plates_on | az_late);
+  assign bc   = sar[9:6] & {4{plates_on}};
+  assign bf   = sar[5:0] & {6{plates_on}};
 
 endmodule

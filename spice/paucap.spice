@@ -19,7 +19,7 @@ XMN2 out mid vss  vss  sg13_lv_nmos w=0.80u l=0.13u ng=1 m=1
 * ----------------------------------------------------------------------------
 * analog top
 * ----------------------------------------------------------------------------
-.subckt paucap vdda vddd vss sense exc en_i az_i exc_i test_i ped_i
+.subckt paucap vdda vref vddd vss sense exc en_i az_i exc_i test_i ped_i
 + bc3_i bc2_i bc1_i bc0_i bf5_i bf4_i bf3_i bf2_i bf1_i bf0_i lclk_i cmp
 
 * logic inputs
@@ -44,27 +44,34 @@ XBlclk vddd vss lclk_i lclk paucap_lbuf
 XBcmp  vddd vss cmpl   cmp  paucap_lbuf
 
 * sensor excitation
-XEXC   vdda vss excl exc excdrv
+XEXC   vref vss excl exc excdrv
 
 * input node: arrays, test unit, switch, chain
-XFINE  vdda vss sense bf5 bf4 bf3 bf2 bf1 bf0 ped cdac_fine
-XCRS   vdda vss sense bc3 bc2 bc1 bc0 cdac_coarse
-XTEST  vdda vss sense test ccoarse_unit
+XFINE  vref vss sense bf5 bf4 bf3 bf2 bf1 bf0 ped cdac_fine
+XCRS   vref vss sense bc3 bc2 bc1 bc0 cdac_coarse
+XTEST  vref vss sense test ccoarse_unit
 XAZ    vdda vss az sense i1o azsw
 XCHAIN vdda vss en sense i1o out4 out5 chain
 XLATCH vdda vss lclk out4 out5 cmpl latch
 
-* supply decoupling: the excitation edge draws 4-7 mA from vdda for a few ns
+* supply decoupling
+* vref: the excitation and coarse edges draw 4-7 mA for a few ns, and vref
+* sets the charge of both the sensor and the DAC, so it gets most of the MIM
+XDR0 vref vss cap_cmim w=25u l=25u m=1
+XDR1 vref vss cap_cmim w=25u l=25u m=1
+XDR2 vref vss cap_cmim w=25u l=25u m=1
+XDR3 vref vss cap_cmim w=25u l=25u m=1
+XDR4 vref vss cap_cmim w=25u l=25u m=1
+XDR5 vref vss cap_cmim w=25u l=25u m=1
+XDR6 vref vss cap_cmim w=25u l=25u m=1
+XDR7 vref vss cap_cmim w=25u l=25u m=1
+XDR8 vref vss cap_cmim w=25u l=25u m=1
+XDR9 vref vss cap_cmim w=25u l=25u m=1
+* vdda: chain, switch and latch only
 XDA0 vdda vss cap_cmim w=25u l=25u m=1
 XDA1 vdda vss cap_cmim w=25u l=25u m=1
 XDA2 vdda vss cap_cmim w=25u l=25u m=1
 XDA3 vdda vss cap_cmim w=25u l=25u m=1
-XDA4 vdda vss cap_cmim w=25u l=25u m=1
-XDA5 vdda vss cap_cmim w=25u l=25u m=1
-XDA6 vdda vss cap_cmim w=25u l=25u m=1
-XDA7 vdda vss cap_cmim w=25u l=25u m=1
-XDA8 vdda vss cap_cmim w=25u l=25u m=1
-XDA9 vdda vss cap_cmim w=25u l=25u m=1
 XDD0 vddd vss cap_cmim w=25u l=25u m=1
 XDD1 vddd vss cap_cmim w=25u l=25u m=1
 

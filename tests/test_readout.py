@@ -13,16 +13,12 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import conversion as conv  # noqa: E402
 
-# kit unit at typical: 1.5 fF/um^2 x 3.215^2 um^2 + 0.04 fF/um x 4 x 3.215 um
-UNIT_TYP_FF = 1.5 * 3.215 ** 2 + 0.04 * 4 * 3.215
-
-
 def bits(code):
     return [(code >> bit) & 1 for bit in range(10)]
 
 
 def deck(first, second, tread, names=None):
-    """q0..q9 carry `first` until 1.2 us, then `second`; the fine array sits in xdut.xfine."""
+    """q0..q9 carry `first` until 1.2 us, then `second`."""
     names = names or [f"q{bit}" for bit in range(10)]
     sources = []
     for bit, (a, b) in enumerate(zip(bits(first), bits(second))):
@@ -30,19 +26,12 @@ def deck(first, second, tread, names=None):
     return "\n".join([
         "readout test",
         ".param vdd=1.2",
-        ".include $ROOT/build/xschem/cdac_fine.spice",
-        ".subckt holder vdda vss",
-        "XFINE vdda vss top vss vss vss vss vss vss vss cdac_fine",
-        "Vtop top vss 0.5",
-        ".ends",
-        "Vdd vdda 0 {vdd}",
-        "Xdut vdda 0 holder",
         *sources,
         ".control",
         "tran 10n 2u",
         f"set tread = {tread}",
         ".include $ROOT/benches/readout.inc",
-        "print code fine_unit_ff",
+        "print code",
         ".endc",
         ".end",
     ]) + "\n"
@@ -59,12 +48,10 @@ def run(text):
 
 
 class Readout(unittest.TestCase):
-    def test_known_codes_and_unit(self):
+    def test_known_code(self):
         status, log = run(deck(718, 301, "1u"))
         self.assertEqual(status, 0, log[-2000:])
-        found = conv.values(log, ["code", "fine_unit_ff"])
-        self.assertEqual(found["code"], 718)
-        self.assertAlmostEqual(found["fine_unit_ff"], UNIT_TYP_FF, delta=0.002)
+        self.assertEqual(conv.values(log, ["code"])["code"], 718)
 
     def test_read_time_picks_the_later_code(self):
         status, log = run(deck(718, 301, "1.6u"))

@@ -12,7 +12,7 @@ C {iopin.sym} -380 -560 0 0 {name=p2 lab=vss}
 C {ipin.sym} -380 -520 0 0 {name=p3 lab=az}
 C {iopin.sym} -380 -480 0 0 {name=p4 lab=vx}
 C {iopin.sym} -380 -440 0 0 {name=p5 lab=i1o}
-T {az complement} -400 -360 0 0 0.4 0.4 {}
+T {az buffered again on vdda} -400 -360 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 -260 0 0 {name=MIP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 -230 2 0 {name=l6 sig_type=std_logic lab=azb}
 C {lab_pin.sym} -320 -260 0 0 {name=l7 sig_type=std_logic lab=az}
@@ -23,16 +23,28 @@ C {lab_pin.sym} -280 -170 2 0 {name=l10 sig_type=std_logic lab=azb}
 C {lab_pin.sym} -320 -140 0 0 {name=l11 sig_type=std_logic lab=az}
 C {lab_pin.sym} -280 -110 2 0 {name=l12 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -280 -140 2 0 {name=l13 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 -260 0 0 {name=MIP2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -80 -230 2 0 {name=l50 sig_type=std_logic lab=azd}
+C {lab_pin.sym} -120 -260 0 0 {name=l51 sig_type=std_logic lab=azb}
+C {lab_pin.sym} -80 -290 2 0 {name=l52 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} -80 -260 2 0 {name=l53 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 -140 0 0 {name=MIN2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -80 -170 2 0 {name=l54 sig_type=std_logic lab=azd}
+C {lab_pin.sym} -120 -140 0 0 {name=l55 sig_type=std_logic lab=azb}
+C {lab_pin.sym} -80 -110 2 0 {name=l56 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -80 -140 2 0 {name=l57 sig_type=std_logic lab=vss}
+T {az arrives on vddd: azd swings the full vdda} -400 -60 0 0 0.2 0.2 {}
+T {onto both switch gates and the replica header} -400 -40 0 0 0.2 0.2 {}
 T {T-switch} 200 -660 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 220 -560 0 0 {name=M1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 240 -590 2 0 {name=l14 sig_type=std_logic lab=vx}
-C {lab_pin.sym} 200 -560 0 0 {name=l15 sig_type=std_logic lab=az}
+C {lab_pin.sym} 200 -560 0 0 {name=l15 sig_type=std_logic lab=azd}
 C {lab_pin.sym} 240 -530 2 0 {name=l16 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 240 -560 2 0 {name=l17 sig_type=std_logic lab=vss}
 T {vx side: only NMOS touches vx} 310 -570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 220 -420 0 0 {name=M2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 240 -450 2 0 {name=l18 sig_type=std_logic lab=i1o}
-C {lab_pin.sym} 200 -420 0 0 {name=l19 sig_type=std_logic lab=az}
+C {lab_pin.sym} 200 -420 0 0 {name=l19 sig_type=std_logic lab=azd}
 C {lab_pin.sym} 240 -390 2 0 {name=l20 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 240 -420 2 0 {name=l21 sig_type=std_logic lab=vss}
 T {i1o side, same size} 310 -430 0 0 0.2 0.2 {}
@@ -52,7 +64,7 @@ T {holds mid at the replica when open} 310 -150 0 0 0.2 0.2 {}
 T {V_M replica} 800 -660 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 820 -560 0 0 {name=MRH l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 840 -530 2 0 {name=l30 sig_type=std_logic lab=vrh}
-C {lab_pin.sym} 800 -560 0 0 {name=l31 sig_type=std_logic lab=az}
+C {lab_pin.sym} 800 -560 0 0 {name=l31 sig_type=std_logic lab=azd}
 C {lab_pin.sym} 840 -590 2 0 {name=l32 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 840 -560 2 0 {name=l33 sig_type=std_logic lab=vdda}
 T {on only while the switch is open} 910 -570 0 0 0.2 0.2 {}

@@ -1,0 +1,57 @@
+Paucap supply_step: last residue moved by a 2 mV step on vdda, and on vref
+* ============================================================================
+* supply_step.sp : three conversions of 15 pF at C_P = 16 pF
+* ============================================================================
+* The first conversion (ends 28.5 us) is the reference. vdda steps by 2 mV
+* just after the switch opens for the second (33.05 us), and vref by 2 mV
+* just after the excitation falls for the third (49.55 us); each step lasts
+* to the end of its conversion.
+*
+* The figure is the sensor reading at the last decision, in LSB: the DAC
+* count of the last trial (code with bit 0 set) less the residue at V_X. I1's
+* output gives the residue: its move from the auto-zeroed level over its move
+* for one LSB, which is the step between the last two trials (the DAC moves
+* by exactly one unit between them, up or down).
+.param vdd=1.2 vref=1.2 vddd=1.2
+.param cs=15p cp=16p mode1=0 mode0=0 tmode=1 mode1b=0 mode0b=0 weight=62 offset=0
+.param ramp0=0 tramp=1u trst=1.2u tunit=1 vhold=0.25
+.param tstepa=33.05u dstepa=2m tstepr=49.55u dstepr=2m
+.include $ROOT/benches/cells.inc
+.include $ROOT/benches/converter.inc
+
+.control
+save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(done) v(xdut.i1o) v(vref)
+tran 10n 61.2u
+
+let reading = vector(3)
+let conversion = 0
+while conversion lt 3
+  let last = 28.5e-6 + 16e-6 * conversion
+  let tread = last + 0.5e-6
+  set tread = "$&tread"
+  .include $ROOT/benches/readout.inc
+  let at_reset = last - 11.6e-6
+  let at_trial8 = last - 1.55e-6
+  let at_trial9 = last - 0.55e-6
+  meas tran out_reset find v(xdut.i1o) at=$&at_reset
+  meas tran out_trial8 find v(xdut.i1o) at=$&at_trial8
+  meas tran out_trial9 find v(xdut.i1o) at=$&at_trial9
+  let per_lsb = abs(out_trial9 - out_trial8)
+  let residue = (out_reset - out_trial9) / per_lsb
+  let dac = code + 1 - (code - 2 * floor(code / 2))
+  let reading[conversion] = dac - residue
+  print code per_lsb residue
+  let conversion = conversion + 1
+end
+
+meas tran vref_level find v(vref) at=20u
+let dvm_lsb = abs(reading[1] - reading[0])
+let dvm_vref_lsb = abs(reading[2] - reading[0])
+let dvm_vref_expected_lsb = (reading[0] + 62) * 2e-3 / vref_level
+let reading_ref = reading[0]
+let reading_vdda = reading[1]
+let reading_vref = reading[2]
+print reading_ref reading_vdda reading_vref
+print dvm_lsb dvm_vref_lsb dvm_vref_expected_lsb
+.endc
+.end

@@ -1,0 +1,25 @@
+* ============================================================================
+* unit.inc : fine unit by charge, from a conversion with the sense pin held
+* ============================================================================
+* From tunit on, the fixture holds the sense pin at vhold, below every trip
+* point, so each trial of the next conversion is kept and each plate rises
+* into the hold source. The fine unit is the charge of the six fine trials
+* over 63 units and the vref swing. tunit_end is that conversion's last
+* clock edge in seconds: the fine trials step at the six edges before it.
+
+* a trial dropped would leave its charge out
+let tread_unit = $tunit_end + 0.5e-6
+set tread = "$&tread_unit"
+.include $ROOT/benches/readout.inc
+let unit_code = code
+if unit_code ne 993
+  echo "Error: the unit conversion read $&unit_code, not 993: a trial was dropped"
+  quit 1
+end
+
+let fine_from = $tunit_end - 6.1e-6
+let fine_to = $tunit_end - 0.1e-6
+meas tran charge_from find v(qhold) at=$&fine_from
+meas tran charge_to find v(qhold) at=$&fine_to
+meas tran vref_level avg v(vref) from=$&fine_from to=$&fine_to
+let fine_unit_ff = (charge_to - charge_from) * 1e6 / (63 * vref_level)
