@@ -101,7 +101,8 @@ def deck(conditions, title, params, tran_stop, control, vdd=None, temp=None):
         lines.append(f".param vdd={vdd} vref={vdd} vddd={vdd}")
     settings = {"tmode": 1, "mode1b": params["mode1"], "mode0b": params["mode0"],
                 "ramp0": 0, "tramp": "1u", "trst": "1.2u", "tunit": 1, "vhold": HOLD_LEVEL,
-                "tstepa": 1, "dstepa": 0, "tstepr": 1, "dstepr": 0} | params
+                "tstepa": 1, "dstepa": 0, "tstepr": 1, "dstepr": 0,
+                "tpause": 1, "tgap": "2u", "tperiod": "18u"} | params
     lines += [f".param {name}={value}" for name, value in settings.items()]
     lines += [f".include {conditions.netlist}", fixture]
     saved = " ".join(f"v(q{bit})" for bit in range(10)) + " v(qhold) v(vref)"

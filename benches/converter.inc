@@ -15,6 +15,8 @@
 *                  ammeter vhold (fine unit by charge, unit.inc)
 *   tstepa dstepa  vdda steps by dstepa at tstepa and back 12 us later
 *   tstepr dstepr  vref steps by dstepr at tstepr and back 12 us later
+*   tpause tgap    start falls at tpause for tgap, every tperiod: the
+*   tperiod        converter idles in reset, as a bench changes the sensor
 
 .include $ROOT/spice/paucap.spice
 
@@ -56,7 +58,7 @@ Rhold qhold 0 1t
 * ----------------------------------------------------------------------------
 Vclk   clk_a   0 PULSE(0 {vddd} 0.5u 2n 2n 498n 1u)
 Vrst   rstn_a  0 PWL(0 0 {trst} 0 {trst + 2n} {vddd})
-Vstart start_a 0 {vddd}
+Vstart start_a 0 PULSE({vddd} 0 {tpause} 2n 2n {tgap} {tperiod})
 Vmode1 mode1_a 0 PWL(0 {mode1 * vddd} {tmode} {mode1 * vddd} {tmode + 2n} {mode1b * vddd})
 Vmode0 mode0_a 0 PWL(0 {mode0 * vddd} {tmode} {mode0 * vddd} {tmode + 2n} {mode0b * vddd})
 

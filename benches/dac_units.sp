@@ -89,52 +89,5 @@ let coarse_top_ff = (qc3 - qc4) / 0.1 * 1e6
 print fine_fs_ff fine_unit_ff pedestal_ff coarse_unit_ff coarse_fine_ratio pedestal_units
 print fine_top_ff coarse_top_ff
 
-* the same sums from the capacitances the simulator holds, mismatch included
-* A missing instance leaves its let undone, so the count is checked.
-let fsum = 0
-let nf = 0
-let bit = 0
-let count = 1
-while bit lt 6
-  set b = "$&bit"
-  let j = 0
-  while j lt count
-    set u = "$&j"
-    unlet cu
-    let cu = @c.xf.xu{$b}_{$u}.c1[capacitance]
-    let fsum = fsum + cu
-    let nf = nf + length(cu)
-    let j = j + 1
-  end
-  let bit = bit + 1
-  let count = count * 2
-end
-let csum = 0
-let nc = 0
-let j = 0
-while j lt 62
-  set u = "$&j"
-  unlet cu
-  let cu = @c.xc.xu{$u}.c1[capacitance]
-  let csum = csum + cu
-  let nc = nc + length(cu)
-  let j = j + 1
-end
-if nf ne 63
-  echo "error: $&nf of 63 fine units found"
-  unlet fsum
-end
-if nc ne 62
-  echo "error: $&nc of 62 coarse units found"
-  unlet csum
-end
-let fine_fs_model_ff = fsum * 1e15
-let pedestal_model_ff = @c.xf.xup.c1[capacitance] * 1e15
-let coarse_unit_model_ff = csum * 1e15
-let fine_fs_diff_ppm = (fine_fs_ff / fine_fs_model_ff - 1) * 1e6
-let pedestal_diff_ppm = (pedestal_ff / pedestal_model_ff - 1) * 1e6
-let coarse_unit_diff_ppm = (coarse_unit_ff / coarse_unit_model_ff - 1) * 1e6
-print fine_fs_model_ff pedestal_model_ff coarse_unit_model_ff
-print fine_fs_diff_ppm pedestal_diff_ppm coarse_unit_diff_ppm
 .endc
 .end

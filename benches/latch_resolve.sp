@@ -44,9 +44,12 @@ Cload cmp 0 2f
 .control
 save v(clk) v(cmp) i(Vdda)
 let worst10 = 0
+let worst10c = 0
 let worst1 = 0
 let fails = 0
-foreach cm 0.3 0.5 0.6 0.65 0.7
+* the chain's outputs rest at 0.38-0.47 V over the corners: resolve10_chain_ns
+* takes the worst up to 0.6 V, resolve10_ns the whole sweep
+foreach cm 0.3 0.4 0.5 0.6 0.65 0.7
   alterparam vcm = $cm
   reset
   tran 0.1n 5u 0 2n
@@ -55,6 +58,13 @@ foreach cm 0.3 0.5 0.6 0.65 0.7
   meas tran tck2 when v(clk)=half rise=3
   meas tran tck3 when v(clk)=half rise=4
   meas tran tck4 when v(clk)=half rise=5
+
+  * a decision still open when clk falls leaves cmp where it was, and its
+  * measure finds nothing: preset each, and report such a decision as 500 ns
+  let tcm1 = -1
+  let tcm2 = -1
+  let tcm3 = -1
+  let tcm4 = -1
   meas tran tcm1 when v(cmp)=half rise=1 td=1.4u
   meas tran tcm2 when v(cmp)=half fall=1 td=2.4u
   meas tran tcm3 when v(cmp)=half rise=1 td=3.4u
@@ -74,6 +84,18 @@ foreach cm 0.3 0.5 0.6 0.65 0.7
   let t10f = (tcm2 - tck2) * 1e9
   let t1r = (tcm3 - tck3) * 1e9
   let t1f = (tcm4 - tck4) * 1e9
+  if (tcm1 lt 0) | (t10r gt 500)
+    let t10r = 500
+  end
+  if (tcm2 lt 0) | (t10f gt 500)
+    let t10f = 500
+  end
+  if (tcm3 lt 0) | (t1r gt 500)
+    let t1r = 500
+  end
+  if (tcm4 lt 0) | (t1f gt 500)
+    let t1f = 500
+  end
   let e_pj = -q1 * v(vlog)[0] * 1e12
   let cmmv = $cm * 1000
   echo "cm_mv = $&cmmv"
@@ -83,9 +105,13 @@ foreach cm 0.3 0.5 0.6 0.65 0.7
   echo "t1_fall_ns = $&t1f"
   echo "energy_pj = $&e_pj"
   let worst10 = max(worst10, max(t10r, t10f))
+  if cmmv le 600
+    let worst10c = max(worst10c, max(t10r, t10f))
+  end
   let worst1 = max(worst1, max(t1r, t1f))
 end
 echo "resolve10_ns = $&worst10"
+echo "resolve10_chain_ns = $&worst10c"
 echo "resolve1_ns = $&worst1"
 echo "decision_errors = $&fails"
 .endc

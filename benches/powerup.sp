@@ -9,7 +9,7 @@ Paucap powerup: first conversion after supplies ramp from 0 V and rst_n releases
 .param vdd=1.2 vref=1.2 vddd=1.2
 .param cs=8p cp=8p mode1=0 mode0=0 tmode=1 mode1b=0 mode0b=0 weight=62 offset=0
 .param ramp0=0 tramp=10u trst=10.9u tunit=39.2u vhold=0.25
-.param tstepa=1 dstepa=0 tstepr=1 dstepr=0
+.param tstepa=1 dstepa=0 tstepr=1 dstepr=0 tpause=1 tgap=2u tperiod=18u
 .include $ROOT/benches/cells.inc
 .include $ROOT/benches/converter.inc
 

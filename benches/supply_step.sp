@@ -15,7 +15,7 @@ Paucap supply_step: last residue moved by a 2 mV step on vdda, and on vref
 .param vdd=1.2 vref=1.2 vddd=1.2
 .param cs=15p cp=16p mode1=0 mode0=0 tmode=1 mode1b=0 mode0b=0 weight=62 offset=0
 .param ramp0=0 tramp=1u trst=1.2u tunit=1 vhold=0.25
-.param tstepa=33.05u dstepa=2m tstepr=49.55u dstepr=2m
+.param tstepa=33.05u dstepa=2m tstepr=49.55u dstepr=2m tpause=1 tgap=2u tperiod=18u
 .include $ROOT/benches/cells.inc
 .include $ROOT/benches/converter.inc
 

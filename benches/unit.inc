@@ -6,6 +6,8 @@
 * into the hold source. The fine unit is the charge of the six fine trials
 * over 63 units and the vref swing. tunit_end is that conversion's last
 * clock edge in seconds: the fine trials step at the six edges before it.
+* Leakage into the held node (some nA at fast and hot) is taken out at the
+* rate seen in the quiet 0.8 us after the last fine step.
 
 * a trial dropped would leave its charge out
 let tread_unit = $tunit_end + 0.5e-6
@@ -19,7 +21,10 @@ end
 
 let fine_from = $tunit_end - 6.1e-6
 let fine_to = $tunit_end - 0.1e-6
+let quiet_from = $tunit_end - 0.9e-6
 meas tran charge_from find v(qhold) at=$&fine_from
+meas tran charge_quiet find v(qhold) at=$&quiet_from
 meas tran charge_to find v(qhold) at=$&fine_to
 meas tran vref_level avg v(vref) from=$&fine_from to=$&fine_to
-let fine_unit_ff = (charge_to - charge_from) * 1e6 / (63 * vref_level)
+let leakage_fc = (charge_to - charge_quiet) * 1e6 * 6 / 0.8
+let fine_unit_ff = ((charge_to - charge_from) * 1e6 - leakage_fc) / (63 * vref_level)

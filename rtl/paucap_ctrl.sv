@@ -30,7 +30,7 @@ module paucap_ctrl (
 
   // reset lengths in clocks
   localparam int LONG_RESET  = 16;
-  localparam int SHORT_RESET = 3;  // the switch is closed for 3.5 clocks between conversions
+  localparam int SHORT_RESET = 3;  // the switch is closed for 2.5 clocks between conversions
 
   typedef enum logic [2:0] {
     WARM,    // reset after rst_n, start remembered
@@ -48,8 +48,10 @@ module paucap_ctrl (
   logic [9:0]  sar;          // {coarse[3:0], fine[5:0]}
   logic        first;        // first trial: one more clock of settling
   logic        fire;         // latch fires in the low half of this clock
-  logic        plates_on;    // DAC plates may be up: from the switch opening to the fall
-  logic        az_late;      // plates_on one half clock later
+  logic        msb_on;       // coarse bit 3 may be up: from the switch opening to its fall
+  logic        mid_on;       // coarse bits 2 and 1, half a clock later each way
+  logic        low_on;       // coarse bit 0 and the fine bits, half a clock after that
+  logic        az_late;      // the switch closes half a clock after the last plates fall
 
   wire measure = (mode_held == MODE_ZERO) || (mode_held == MODE_TEST);
   wire [3:0] last_trial = measure ? 4'd5 : 4'd9;
@@ -106,7 +108,6 @@ module paucap_ctrl (
         end
 
         IDLE: begin
-          sar <= '0;
           if (start) begin
             pending   <= 1'b1;
             mode_held <= mode;
@@ -116,6 +117,7 @@ module paucap_ctrl (
         end
 
         RESET: begin
+          sar <= '0;
           if (count != 0) count <= count - 1'b1;
           else state <= ARM;
         end
@@ -158,23 +160,35 @@ module paucap_ctrl (
 
   // The switch opens half a clock before the excitation step. At the end the
   // excitation, pedestal and test plates return at the clock edge that updates
-  // the code, the DAC plates fall half a clock later, and the switch closes
-  // half a clock after that. V_X then only rises while it floats, and I1, which
-  // sinks hard while V_X sits high, cannot pull V_X down before the plates fall.
+  // the code, so V_X rises while it floats. The DAC plates then fall in three
+  // groups half a clock apart, and the switch closes half a clock after the
+  // last. The sensor's series resistance delays its charge, so a plate edge
+  // first moves V_X as if the sensor were absent: one falling edge of the whole
+  // DAC took V_X below 0 V at fast with a 14 pF sensor and no C_P.
   always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n) plates_on <= 1'b0;
-    else plates_on <= (state == ARM) || (state == TRIAL);
+    if (!rst_n) begin
+      msb_on <= 1'b0;
+      low_on <= 1'b0;
+    end else begin
+      msb_on <= (state == ARM) || (state == TRIAL);
+      low_on <= mid_on;
+    end
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) az_late <= 1'b0;
-    else az_late <= plates_on;
+    if (!rst_n) begin
+      mid_on  <= 1'b0;
+      az_late <= 1'b0;
+    end else begin
+      mid_on  <= msb_on;
+      az_late <= low_on;
+    end
   end
 
   // gated latch clock: fire changes only while clk is high
   assign lclk = fire & ~clk;
-  assign az   = ~(plates_on | az_late);
-  assign bc   = sar[9:6] & {4{plates_on}};
-  assign bf   = sar[5:0] & {6{plates_on}};
+  assign az   = ~(msb_on | az_late);
+  assign bc   = sar[9:6] & {msb_on, mid_on, mid_on, low_on};
+  assign bf   = sar[5:0] & {6{low_on}};
 
 endmodule

@@ -17,13 +17,13 @@ END = 10e-6          # last clock edge of the held conversion
 FULL = 993           # code of a conversion that keeps every trial
 
 
-def deck(unit_ff=16.0, vref=1.2, code=FULL, late_bit=None, sign=1, names=("qhold",)):
+def deck(unit_ff=16.0, vref=1.2, code=FULL, late_bit=None, sign=1, names=("qhold",), leak_na=0):
     """Six binary capacitors between the held node and plates that rise to
     vref at the six edges before END, as the fine trials do; the fixture's
     integrator and code bits around them."""
     lines = ["unit test", f".param vdd={vref}", f"Vref vref 0 {vref}",
              "Vhold held 0 0.25", f"Fhold 0 {names[0]} Vhold {sign}", f"Chold {names[0]} 0 1n",
-             f"Rhold {names[0]} 0 1t"]
+             f"Rhold {names[0]} 0 1t", f"Ileak held 0 PWL(0 0 1u 0 1.01u {leak_na}n)"]
     for bit in range(6):
         edge = END - (6 - (5 - bit)) * 1e-6
         if bit == late_bit:
@@ -60,6 +60,10 @@ class UnitByCharge(unittest.TestCase):
     def test_half_unit_and_other_rail(self):
         self.assertAlmostEqual(self.unit(unit_ff=8.0), 8.0, delta=0.001)
         self.assertAlmostEqual(self.unit(vref=1.08), 16.0, delta=0.002)
+
+    def test_leakage_is_taken_out(self):
+        self.assertAlmostEqual(self.unit(leak_na=2), 16.0, delta=0.002)
+        self.assertAlmostEqual(self.unit(leak_na=-2), 16.0, delta=0.002)
 
     def test_sign(self):
         self.assertAlmostEqual(self.unit(sign=-1), -16.0, delta=0.002)
