@@ -65,12 +65,22 @@ test: all
 	python3 -m unittest discover -s tests
 	bash benches/handshake.sh > /dev/null
 
-# the whole sign-off, then the open items
+# the whole sign-off of every configuration, then the open items
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: all
 	@start=$$(date +%s); status=0; \
-	signoff run signoff/paucap.toml || status=$$?; \
+	for config in $(CONFIGS); do \
+	  echo "==== signoff run $$config"; \
+	  signoff run $$config || status=$$?; \
+	done; \
 	echo "signoff run wall time: $$(( $$(date +%s) - start )) s"; \
 	echo "---- signoff/pending"; cat signoff/pending; \
 	exit $$status
 
 check: test signoff
+
+# block benches and one conversion at the corner crossings (not in CI)
+.PHONY: crossings
+crossings: all
+	python3 tools/crossings.py 4

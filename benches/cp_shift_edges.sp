@@ -8,7 +8,9 @@ Paucap cp_shift_edges: code shift as C_P steps from 0 to 16 pF at C_S = 1 and 14
 *   1 pF at C_P = 0 (read 29 us), 1 pF at 16 pF (47 us),
 *   14 pF at C_P = 0 (65 us), 14 pF at 16 pF (83 us).
 * start is low for two clocks after each conversion, so the switch stays
-* closed for 4.5 us; each change comes 0.2 us after the switch closes.
+* closed for 4.5 us; each change comes 0.2 us after the switch closes. The
+* parasitic follows the sense node through a bench copy while it is off, as
+* a real one would sit at that node's voltage.
 .param vdd=1.2 vref=1.2 vddd=1.2
 .param cs=1p cp=0 mode1=0 mode0=0 tmode=1 mode1b=0 mode0b=0 weight=62 offset=0
 .param ramp0=0 tramp=1u trst=1.2u tunit=1 vhold=0.25
@@ -20,6 +22,9 @@ Paucap cp_shift_edges: code shift as C_P steps from 0 to 16 pF at C_S = 1 and 14
 Vswp swp 0 PWL(0 0 30.7u 0 30.75u 1 48.7u 1 48.75u 0 66.7u 0 66.75u 1)
 Ssp sense cpx swp 0 swcp
 Ccpx cpx 0 16p
+Ecopy copy 0 sense 0 1
+Vpre pre 0 PWL(0 1 30.68u 1 30.69u 0 48.71u 0 48.72u 1 66.68u 1 66.69u 0)
+Spre cpx copy pre 0 swcp
 
 * bench: 13 pF more sensor from the third conversion on
 Vsws sws 0 PWL(0 0 48.7u 0 48.75u 1)

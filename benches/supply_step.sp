@@ -7,11 +7,7 @@ Paucap supply_step: last residue moved by a 2 mV step on vdda, and on vref
 * just after the excitation falls for the third (49.55 us); each step lasts
 * to the end of its conversion.
 *
-* The figure is the sensor reading at the last decision, in LSB: the DAC
-* count of the last trial (code with bit 0 set) less the residue at V_X. I1's
-* output gives the residue: its move from the auto-zeroed level over its move
-* for one LSB, which is the step between the last two trials (the DAC moves
-* by exactly one unit between them, up or down).
+* The figure is the sensor reading at the last decision, in LSB (residue.inc).
 .param vdd=1.2 vref=1.2 vddd=1.2
 .param cs=15p cp=16p mode1=0 mode0=0 tmode=1 mode1b=0 mode0b=0 weight=62 offset=0
 .param ramp0=0 tramp=1u trst=1.2u tunit=1 vhold=0.25
@@ -23,34 +19,24 @@ Paucap supply_step: last residue moved by a 2 mV step on vdda, and on vref
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(done) v(xdut.i1o) v(vref)
 tran 10n 61.2u
 
-let reading = vector(3)
+let readings = vector(3)
 let conversion = 0
 while conversion lt 3
   let last = 28.5e-6 + 16e-6 * conversion
-  let tread = last + 0.5e-6
-  set tread = "$&tread"
-  .include $ROOT/benches/readout.inc
-  let at_reset = last - 11.6e-6
-  let at_trial8 = last - 1.55e-6
-  let at_trial9 = last - 0.55e-6
-  meas tran out_reset find v(xdut.i1o) at=$&at_reset
-  meas tran out_trial8 find v(xdut.i1o) at=$&at_trial8
-  meas tran out_trial9 find v(xdut.i1o) at=$&at_trial9
-  let per_lsb = abs(out_trial9 - out_trial8)
-  let residue = (out_reset - out_trial9) / per_lsb
-  let dac = code + 1 - (code - 2 * floor(code / 2))
-  let reading[conversion] = dac - residue
-  print code per_lsb residue
+  set last = "$&last"
+  .include $ROOT/benches/residue.inc
+  let readings[conversion] = reading
+  print code per_lsb residue reading
   let conversion = conversion + 1
 end
 
 meas tran vref_level find v(vref) at=20u
-let dvm_lsb = abs(reading[1] - reading[0])
-let dvm_vref_lsb = abs(reading[2] - reading[0])
-let dvm_vref_expected_lsb = (reading[0] + 62) * 2e-3 / vref_level
-let reading_ref = reading[0]
-let reading_vdda = reading[1]
-let reading_vref = reading[2]
+let dvm_lsb = abs(readings[1] - readings[0])
+let dvm_vref_lsb = abs(readings[2] - readings[0])
+let dvm_vref_expected_lsb = (readings[0] + 62) * 2e-3 / vref_level
+let reading_ref = readings[0]
+let reading_vdda = readings[1]
+let reading_vref = readings[2]
 print reading_ref reading_vdda reading_vref
 print dvm_lsb dvm_vref_lsb dvm_vref_expected_lsb
 .endc

@@ -14,7 +14,11 @@ the locked limits and the kit's model files. Each finding below is a fault
 that a concrete case shows. The first round (R1 to R10) was worked by hand
 and its fixes went into the plan before any circuit existed. The second round
 (S1 to S3) was also worked by hand, and each case was then run in the
-shortest simulation that shows it.
+shortest simulation that shows it. The third round (E1 to E8) was held on the
+first transistor design: its netlists and one conversion's waveforms were
+read, the sign-off run was repeated, and the converter was run at seven
+process, supply and temperature crossings. The fixes of that round were read
+once more, and four of them were broken and repaired (F1 to F4).
 
 2. Findings
 -----------
@@ -122,6 +126,91 @@ of the documentation (Review status).
      - Project row ``codes_in_range_mismatch`` on ``in_range_error_lsb``
        with five samples; the 15 pF miss listed under ``codes_mismatch``.
      - ``codes``
+   * - E1
+     - The chain's stages were NMOS stages under a PMOS current-source
+       header, not inverters. I1 gave 173 uS at 14 uA, took 554 ns at slow
+       for 0.1 LSB from the opposite rail at 52 pF, carried the reference's
+       flicker into i1o, and sat at 0.29 vdda at fast.
+     - high
+     - Cascode inverters with both input devices driven, a trip point set by
+       a current source; I1's measured time constant at most 48 ns.
+     - ``chain_ac``, ``chain_resolve``, ``chain_noise``; ``codes``,
+       ``cp_shift``
+   * - E2
+     - I1's input was a self-cascode stack of three devices on V_X, 37 um^2
+       of thin-oxide gate. At fast a 1 pF sensor read 71 at C_P = 0 and 69
+       at 16 pF.
+     - high
+     - Only I1's input pair on V_X; a leakage budget of 0.1 LSB over a
+       conversion; the C_P shift also at 1 pF and 14 pF.
+     - row ``cp_shift_edges``; ``chain_leak``; ``temp_shift``
+   * - E3
+     - vdda set the charge of both the sensor and the DAC, at two different
+       moments, so a 3 mV step inside a conversion moved an 8 pF code by one.
+     - high
+     - A vref pin for the plate drivers, decoupled on chip; the trip point
+       moves by at most 0.1 of a vdda step.
+     - row ``supply_step``; the datasheet's ripple limit
+   * - E4
+     - ``en`` from a vddd buffer drove PMOS gates on vdda; with vdda at
+       1.32 V and vddd at 1.08 V about a quarter of the chain's current was
+       lost.
+     - medium
+     - Every logic signal is buffered again on the rail of the device it
+       drives.
+     - crossing runs ``vdda_high`` and ``vdda_low``; ``chain_idd``
+   * - E5
+     - The energy window ended at the edge where exc returns and missed the
+       largest draw of the conversion.
+     - low
+     - One whole 16-clock period holding both excitation edges, from all
+       three supplies.
+     - ``energy``
+   * - E6
+     - The DAC plates fell 5 ns before exc rose at the end of each
+       conversion, and V_X reached -0.78 V at fast.
+     - high
+     - exc, ped and test return first; the DAC plates fall after them.
+     - row ``sense_window``
+   * - E7
+     - The fine unit was summed from device parameters by instance path,
+       which extraction renames.
+     - high
+     - The fine unit is measured by charge on the converter's own array in
+       the conversion run.
+     - ``convert``, ``codes``, ``powerup`` on the extracted core
+   * - E8
+     - At ss, 1.08 V, 125 C the chain took 684 ns for 0.1 LSB from the
+       opposite rail at 52 pF.
+     - high
+     - The resolution budget holds at that crossing too.
+     - row ``chain_resolve_slow_hot``
+   * - F1
+     - A trip point in 0.4 to 0.5 vdda cannot also move by at most 0.1 of a
+       vdda step.
+     - medium
+     - The window is replaced by the floor it protects, V_M1 at least
+       0.25 vref + 0.15 V.
+     - ``chain_ac``, ``chain_vdda_step``
+   * - F2
+     - A sense-window row on the 8 pF conversion passes whatever the chain
+       does; the lowest V_X comes at 15 pF with no C_P.
+     - medium
+     - The row runs at C_S = 14 pF, C_P = 0 with a 0.15 V floor.
+     - row ``sense_window``
+   * - F3
+     - A supply-step row on a difference of two integer codes passes up to
+       2 LSB.
+     - medium
+     - The bench prints the change of the last residue in LSB.
+     - row ``supply_step``
+   * - F4
+     - 400 ns cannot follow from A0 C_out/gm of 80 ns, since leaving the rail
+       takes longer than the small-signal time constant.
+     - medium
+     - I2 to I5 get about 150 ns, so I1's measured time constant is at most
+       48 ns.
+     - ``chain_resolve``
 
 3. Runs
 -------
