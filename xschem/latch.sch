@@ -65,13 +65,13 @@ C {lab_pin.sym} 680 -250 0 0 {name=l33 sig_type=std_logic lab=outa}
 C {lab_pin.sym} 720 -280 2 0 {name=l34 sig_type=std_logic lab=outb}
 C {lab_pin.sym} 720 -220 2 0 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 720 -250 2 0 {name=l36 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -100 0 0 {name=MD1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -100 0 0 {name=MD1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 -100 0 0 {name=l37 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 320 -70 2 0 {name=l38 sig_type=std_logic lab=clkb}
 C {lab_pin.sym} 320 -130 2 0 {name=l39 sig_type=std_logic lab=clkb}
 C {lab_pin.sym} 320 -100 2 0 {name=l40 sig_type=std_logic lab=vdda}
 T {kickback dummy: its channel charge leaves as clkb falls, against the tail step} 390 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -100 0 0 {name=MD2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -100 0 0 {name=MD2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 680 -100 0 0 {name=l41 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 720 -70 2 0 {name=l42 sig_type=std_logic lab=clkb}
 C {lab_pin.sym} 720 -130 2 0 {name=l43 sig_type=std_logic lab=clkb}
@@ -162,15 +162,3 @@ C {lab_pin.sym} 2080 50 0 0 {name=l105 sig_type=std_logic lab=cmp}
 C {lab_pin.sym} 2120 20 2 0 {name=l106 sig_type=std_logic lab=ns2}
 C {lab_pin.sym} 2120 80 2 0 {name=l107 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2120 50 2 0 {name=l108 sig_type=std_logic lab=vss}
-T {wire loads} 400 20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 100 0 0 {name=CW1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 400 70 2 0 {name=l109 sig_type=std_logic lab=outa}
-C {lab_pin.sym} 400 130 2 0 {name=l110 sig_type=std_logic lab=vss}
-T {outputs run to the inverters} 490 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 700 100 0 0 {name=CW2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 700 70 2 0 {name=l111 sig_type=std_logic lab=outb}
-C {lab_pin.sym} 700 130 2 0 {name=l112 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 100 0 0 {name=CW3 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1000 70 2 0 {name=l113 sig_type=std_logic lab=clkb}
-C {lab_pin.sym} 1000 130 2 0 {name=l114 sig_type=std_logic lab=vss}
-T {clock spine} 1090 90 0 0 0.2 0.2 {}

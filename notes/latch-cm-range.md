@@ -28,6 +28,9 @@ core, which this cut does not have.
 
 ## Status
 
-Open. The kept cut resolves 10 mV in 50 ns at slow for a common mode up to 0.65 V (19.7 ns at
-0.65 V, 4.2 ns at 0.6 V), and at typ and fast over the whole 0.3-0.7 V range. The chain's planned
-trip point at slow, 0.4-0.5 vdda, is 0.43-0.54 V, inside that range.
+Open. Without the estimated wire loads the schematic resolves 10 mV at slow in 4.7 ns at 0.6 V,
+19.3 ns at 0.65 V and 137 ns at 0.7 V. The drawn latch carries 17.7 fF of wiring on each output
+and 15.9 fF on p and q, and its extracted netlist takes 13.0 ns at 0.6 V, 63.7 ns at 0.65 V and
+372 ns at 0.7 V, so at slow it meets 50 ns up to 0.6 V. At typ and fast it meets it over the
+whole 0.3-0.7 V range (1.63 ns and 0.69 ns at worst). The chain's outputs rest at 0.38-0.47 V
+over the corners, where the extracted latch takes 2.8 ns at most.
