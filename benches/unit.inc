@@ -22,9 +22,15 @@ end
 let fine_from = $tunit_end - 6.1e-6
 let fine_to = $tunit_end - 0.1e-6
 let quiet_from = $tunit_end - 0.9e-6
-meas tran charge_from find v(qhold) at=$&fine_from
-meas tran charge_quiet find v(qhold) at=$&quiet_from
-meas tran charge_to find v(qhold) at=$&fine_to
+
+* levels in full precision, averaged over the quiet 30 ns before each time
+* (a meas result keeps seven digits, too few once the integrator has moved)
+let window_from = (time gt fine_from - 30e-9) * (time le fine_from)
+let window_quiet = (time gt quiet_from - 30e-9) * (time le quiet_from)
+let window_to = (time gt fine_to - 30e-9) * (time le fine_to)
+let charge_from = mean(v(qhold) * window_from) / mean(window_from)
+let charge_quiet = mean(v(qhold) * window_quiet) / mean(window_quiet)
+let charge_to = mean(v(qhold) * window_to) / mean(window_to)
 meas tran vref_level avg v(vref) from=$&fine_from to=$&fine_to
 let leakage_fc = (charge_to - charge_quiet) * 1e6 * 6 / 0.8
 let fine_unit_ff = ((charge_to - charge_from) * 1e6 - leakage_fc) / (63 * vref_level)

@@ -1,0 +1,439 @@
+# ============================================================================
+# common.tcl : drawing procedures shared by the Paucap layout scripts
+# ============================================================================
+# Sourced first by a cell's script. Every coordinate is in um on the kit's
+# 5 nm grid. The kit's devices are placed as gencell subcells.
+#
+#   General:   g, rect, via, via6, label_port, gencell_warmup, place_device,
+#              mos_geo and mos (a device without guard ring, with its vias)
+#   Arrays:    cap_array (unit cells, tracks, top plate), driver_rows,
+#              plate_driver and driver_block (drivers, taps, rails, buses);
+#              cdac_fine and ccoarse_unit share every one of these
+
+units microns
+drc off
+snap internal
+
+# ----------------------------------------------------------------------------
+# painting
+# ----------------------------------------------------------------------------
+
+# a number on the 5 nm grid
+proc g {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
+
+proc rect {layer x1 y1 x2 y2} {
+  box values [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+  paint $layer
+}
+
+# one cut of a via layer (via1 .. via4) at x y; Magic writes a 0.19 um cut
+proc via {layer x y} {
+  rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# one TopVia2 (0.9 um cut, 0.5 um of TopMetal1 and TopMetal2 around it)
+proc via6 {x y} {
+  rect via6 [expr {$x - 0.95}] [expr {$y - 0.95}] [expr {$x + 0.95}] [expr {$y + 0.95}]
+}
+
+# a port label over a rectangle of metal
+proc label_port {name layer x1 y1 x2 y2} {
+  box values [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+  label $name c $layer
+  select area label
+  port make
+  select clear
+}
+
+# The first gencell after Magic starts lands in the generated cell itself: spend it
+# on a scratch cell that is never written.
+proc gencell_warmup {cell} {
+  load paucap_scratch
+  box values 0 0 0 0
+  magic::gencell sg13g2::sg13_lv_nmos warmup w 0.3 l 0.13 nf 1
+  load $cell
+  box values 0 0 0 0
+}
+
+# A kit device as a subcell of $cell, its origin moved to x y.
+proc place_device {cell name gen x y args} {
+  load $cell
+  box values 0 0 0 0
+  magic::gencell $gen $name {*}$args
+  load $cell
+  set def [instance list celldef $name]
+  load $def
+  select top cell
+  set cb [box values]
+  select clear
+  load $cell
+  select cell $name
+  set ib [box values]
+  # the instance's origin now lies at its lower left less the cell's own
+  set ox [expr {[lindex $ib 0] - [lindex $cb 0]}]
+  set oy [expr {[lindex $ib 1] - [lindex $cb 1]}]
+  move to [g [expr {[lindex $ib 0] + $x - $ox}]]um [g [expr {[lindex $ib 1] + $y - $oy}]]um
+  select clear
+  return $def
+}
+
+# ----------------------------------------------------------------------------
+# MOS without guard ring, one gate contact (sg13_lv, guard 0)
+# ----------------------------------------------------------------------------
+# The NMOS has its gate contact on top (topc 1 botc 0) and the PMOS its own
+# at the bottom (topc 0 botc 1), so both gates face the gap between the rows
+# and each source runs away from the gap to its rail. Geometry of the kit's
+# generator relative to the device origin, measured from its GDS: diffusion
+# centred 0.095 um (0.135 um for w < 0.3) away from the gate contact;
+# source and drain strips 0.26 um wide and w - 0.14 um (at least 0.16 um)
+# long; gate pad 0.14 um beyond the diffusion.
+
+# relative y of the device's features; s = 1 for NMOS, -1 for PMOS
+proc mos_geo {type w} {
+  set s [expr {$type eq "p" ? -1 : 1}]
+  set small [expr {$w < 0.3}]
+  set wq [expr {$small ? 0.3 : $w}]
+  set yc [expr {($small ? -0.135 : -0.095) * $s}]
+  set sh [expr {$wq / 2.0 - 0.07}]
+  # gate via (centre of the widened gate pad), diffusion edges
+  set gy [expr {$yc + $s * ($wq / 2.0 + 0.255)}]
+  set dnear [expr {$yc + $s * $wq / 2.0}]
+  set dfar [expr {$yc - $s * $wq / 2.0}]
+  # far end: poly end or drain pad, whichever lies further
+  set far [expr {$yc - $s * ($wq / 2.0 + 0.18)}]
+  if {$w < 0.5} {
+    set dpad [expr {$yc - $s * ($sh + 0.2)}]
+    if {$s * $dpad < $s * $far} { set far $dpad }
+  }
+  set near [expr {$gy + $s * 0.145}]
+  return [dict create s $s small $small wq $wq yc $yc sh $sh gy $gy \
+      dnear $dnear dfar $dfar far $far near $near]
+}
+
+# Draws a device and its local metal; its source runs to yrail on metal1.
+# Returns gx gy gv (gate via1 and via2 y), dx dy dv (drain via1 x, y, via2 y),
+# rx (drain riser x).
+# The gate's metal2 pad leads 0.42 um back over the device and the drain's
+# 0.42 um towards the gap, each to a via2, so no via2 sits on a via1.
+proc mos {cell name type w nf x y yrail} {
+  set geo [mos_geo $type $w]
+  dict with geo {}
+  if {$type eq "p"} {
+    set gen sg13g2::sg13_lv_pmos
+    set args [list topc 0 botc 1]
+  } else {
+    set gen sg13g2::sg13_lv_nmos
+    set args [list topc 1 botc 0]
+  }
+  place_device $cell $name $gen $x $y w $w l 0.13 nf $nf guard 0 {*}$args \
+      viasrc 0 viadrn 0 viagate 0
+
+  # gate: pad widened to 0.29 um for a via1, 0.18 um from the strips
+  set g0 [expr {$y + $yc + $s * ($wq / 2.0 + 0.11)}]
+  set g1 [expr {$y + $yc + $s * ($wq / 2.0 + 0.40)}]
+  set gl [expr {$nf == 2 ? -0.385 : -0.13}]
+  rect metal1 [expr {$x + $gl}] [expr {min($g0, $g1)}] [expr {$x + 0.45}] [expr {max($g0, $g1)}]
+  set gx [expr {$x + 0.25}]
+  set gyy [expr {$y + $gy}]
+  set gv [expr {$gyy - $s * 0.42}]
+  via via1 $gx $gyy
+  rect metal2 [expr {$gx - 0.1}] [expr {min($gyy + $s * 0.145, $gyy - $s * 0.6)}] \
+      [expr {$gx + 0.1}] [expr {max($gyy + $s * 0.145, $gyy - $s * 0.6)}]
+
+  # strips
+  if {$nf == 2} {
+    set ddx -0.51
+    set sx0 -0.13
+    set rx -0.51
+  } else {
+    set ddx [expr {$small ? -0.285 : -0.255}]
+    set sx0 [expr {$small ? 0.155 : 0.125}]
+    set rx -0.27
+  }
+  set sfar [expr {$y + $yc - $s * $sh}]
+
+  # drain: via1 at the strip's far end; a short strip grows 0.2 um that way
+  if {$w < 0.5} {
+    set pend [expr {$y + $yc - $s * ($sh + 0.2)}]
+    set pnear [expr {$y + $yc + $s * $sh}]
+    rect metal1 [expr {$x + $ddx - 0.13}] [expr {min($pend, $pnear)}] \
+        [expr {$x + $ddx + 0.13}] [expr {max($pend, $pnear)}]
+    set dy [expr {($pend + $pnear) / 2.0}]
+  } else {
+    set dy [expr {$sfar + $s * 0.145}]
+  }
+  set dxx [expr {$x + $ddx}]
+  set rxx [expr {$x + $rx}]
+  set dv [expr {$dy + $s * 0.42}]
+  via via1 $dxx $dy
+  if {$nf == 2} {
+    via via1 [expr {$x + 0.51}] $dy
+    rect metal2 [expr {$x - 0.655}] [expr {$dy - 0.1}] [expr {$x + 0.655}] [expr {$dy + 0.1}]
+  }
+  rect metal2 [expr {min($dxx, $rxx) - 0.1}] [expr {min($dy - $s * 0.145, $dy + $s * 0.6)}] \
+      [expr {max($dxx, $rxx) + 0.1}] [expr {max($dy - $s * 0.145, $dy + $s * 0.6)}]
+
+  # source to the rail
+  rect metal1 [expr {$x + $sx0}] [expr {min($sfar + $s * 0.01, $yrail)}] \
+      [expr {$x + $sx0 + 0.26}] [expr {max($sfar + $s * 0.01, $yrail)}]
+  return [dict create gx $gx gy $gyy gv $gv dx $dxx dy $dy dv $dv rx $rxx]
+}
+# ----------------------------------------------------------------------------
+# capacitor arrays
+# ----------------------------------------------------------------------------
+# One unit cell on a pitch of 4.72 um: a 3.22 um cap_cmim (Metal5 bottom plate
+# 4.42 um, 0.3 um between plates), its top plate on a TopMetal1 stripe 2.82 um
+# wide along the row, one via4 at the plate's lower right corner, a metal4
+# stub across the plate 0.1 um inside its edges, and one via3 from the stub
+# down to the metal3 track of its plate's net. Tracks run under the plates of
+# their column, so the plates shield them from the stripes above.
+#
+# A 10 x 10 grid: the core 8 x 8 holds the units, the ring holds dummies with
+# both plates on vss. Their TopMetal1 forms one ring, which a TopVia1 stack at
+# the lower left ties to vss; no dummy loads the input node. Each row's
+# stripe runs over the units from the first to the second-last column, where
+# a TopVia2 takes it up to the top-plate spine on TopMetal2.
+
+set ::pc_pitch 4.72
+set ::pc_unit  3.22
+set ::pc_ped   2.19
+set ::pc_plate 2.21
+set ::pc_tm    1.41
+set ::pc_stub  -1.91
+set ::pc_v4x   1.91
+# metal3 track slots in a column, by net
+set ::pc_slots {vss -1.8 bp5 -1.35 bp -1.35 bp4 -0.9 bp3 -0.45 bp2 0.0 bp1 0.45 bp0 0.9 bpp 1.35}
+
+proc slot {net} { return [dict get $::pc_slots $net] }
+
+# map: list of rows (top first), each a list of {instance plate-net top-net};
+# plate-net vss marks a dummy, bpp the pedestal. Column c is centred at
+# x0 + c*pitch, row r at y0 - r*pitch. ybus: dict net -> y of its metal2 bus.
+# Returns a dict net -> list of x where a track meets its bus.
+proc cap_array {cell map x0 y0 ybus} {
+  set p $::pc_pitch
+  set t $::pc_tm
+  set nrow [llength $map]
+  set ncol [llength [lindex $map 0]]
+  set xr [expr {$x0 + ($ncol - 1) * $p}]
+  set yb [expr {$y0 - ($nrow - 1) * $p}]
+  array set first {}
+  for {set r 0} {$r < $nrow} {incr r} {
+    set yc [expr {$y0 - $r * $p}]
+    for {set c 0} {$c < $ncol} {incr c} {
+      lassign [lindex $map $r $c] inst net tnet
+      set xc [expr {$x0 + $c * $p}]
+      if {$net eq "bpp"} {
+        place_device $cell $inst sg13g2::cap_cmim $xc $yc w $::pc_ped l $::pc_ped
+        # the unit's plate outline
+        rect metal5 [expr {$xc - $::pc_plate}] [expr {$yc - $::pc_plate}] \
+            [expr {$xc + $::pc_plate}] [expr {$yc + $::pc_plate}]
+      } else {
+        place_device $cell $inst sg13g2::cap_cmim $xc $yc w $::pc_unit l $::pc_unit
+      }
+      set ys [expr {$yc + $::pc_stub}]
+      rect metal4 [expr {$xc - 2.11}] [expr {$ys - 0.1}] [expr {$xc + 2.11}] [expr {$ys + 0.1}]
+      via via4 [expr {$xc + $::pc_v4x}] $ys
+      via via3 [expr {$xc + [slot $net]}] $ys
+      if {![info exists first($net,$c)]} { set first($net,$c) $ys }
+    }
+    # stripes: one for each run of cells whose top plates share a net
+    set c 0
+    while {$c < $ncol} {
+      set tnet [lindex $map $r $c 2]
+      set c1 $c
+      while {$c1 + 1 < $ncol && [lindex $map $r [expr {$c1 + 1}] 2] eq $tnet} { incr c1 }
+      set xa [expr {$x0 + $c * $p - $t}]
+      set xb [expr {$x0 + $c1 * $p + $t}]
+      if {$tnet eq "top"} {
+        if {$c1 != $ncol - 2} { error "row $r: a top-plate run does not end under the spine" }
+      } elseif {$c != 0 && $c1 != $ncol - 1} {
+        error "row $r: a vss top-plate run does not reach the ring"
+      }
+      rect metal6 $xa [expr {$yc - $t}] $xb [expr {$yc + $t}]
+      if {$tnet eq "top"} { via6 [expr {$x0 + $c1 * $p}] $yc }
+      set c [expr {$c1 + 1}]
+    }
+  }
+  # dummy ring: left and right columns join the vss stripes
+  rect metal6 [expr {$x0 - $t}] [expr {$yb - $t}] [expr {$x0 + $t}] [expr {$y0 + $t}]
+  rect metal6 [expr {$xr - $t}] [expr {$yb - $t}] [expr {$xr + $t}] [expr {$y0 + $t}]
+  # ... and a TopVia1 stack left of the bottom row ties them to a vss track
+  set xs [expr {$x0 - 3.6}]
+  rect metal6 [expr {$xs - 0.63}] [expr {$yb - $t}] [expr {$x0 - $t}] [expr {$yb + $t}]
+  rect metal5 [expr {$xs - 0.31}] [expr {$yb - 1.0}] [expr {$xs + 0.31}] [expr {$yb + 0.31}]
+  rect via5 [expr {$xs - 0.31}] [expr {$yb - 0.31}] [expr {$xs + 0.31}] [expr {$yb + 0.31}]
+  rect metal4 [expr {$xs - 0.15}] [expr {$yb - 1.3}] [expr {$xs + 0.15}] [expr {$yb - 0.55}]
+  via via4 $xs [expr {$yb - 0.7}]
+  via via3 $xs [expr {$yb - 1.15}]
+  set first(vss,ring) [expr {$yb - 1.15}]
+
+  # tracks down to their bus, via2 onto it
+  set tracks [dict create]
+  foreach key [array names first] {
+    lassign [split $key ,] net c
+    if {$c eq "ring"} {
+      set tx $xs
+    } else {
+      set tx [expr {$x0 + $c * $p + [slot $net]}]
+    }
+    set y [dict get $ybus $net]
+    rect metal3 [expr {$tx - 0.1}] [expr {$y - 0.145}] [expr {$tx + 0.1}] [expr {$first($key) + 0.145}]
+    via via2 $tx $y
+    dict lappend tracks $net $tx
+  }
+  # top-plate spine on TopMetal2 over the second-last column
+  set sx [expr {$xr - $p}]
+  rect metal7 [expr {$sx - 1.2}] [expr {$yb - $t}] [expr {$sx + 1.2}] [expr {$y0 + $t}]
+  label_port top metal7 [expr {$sx - 1.2}] [expr {$yb - $t}] [expr {$sx + 1.2}] [expr {$y0 + $t}]
+  return $tracks
+}
+
+# ----------------------------------------------------------------------------
+# plate drivers
+# ----------------------------------------------------------------------------
+# Each driver is two inverters: MP1/MN1 at x a, MP2/MN2 at x a2. The NMOS row
+# stands on the vss rail (a substrate tap strip under metal1), the PMOS row
+# hangs from the vref rail (an n-well tap strip), gates facing the gap
+# between the rows. Metal3 risers: the input from the pin to MP1's gate, the
+# first inverter's output from MN1's drain to MP1's drain (metal2 across the
+# gap to the second gate's riser), the plate node from MN2's drain past MP2's
+# drain up to its bus.
+#
+# drivers: list of {tag net pin wp1 wn1 wp2 wn2 nf2 a a2}
+# nets: the buses, nearest the array first.
+
+proc driver_rows {drivers nets} {
+  set nfar 0.0
+  set nnear -1e9
+  set ndiff -1e9
+  set pfar 0.0
+  set pnear 1e9
+  set pdiff 1e9
+  foreach d $drivers {
+    lassign $d tag net pin wp1 wn1 wp2 wn2 nf2
+    foreach w [list $wn1 $wn2] {
+      set g [mos_geo n $w]
+      set nfar [expr {min($nfar, [dict get $g far])}]
+      set nnear [expr {max($nnear, [dict get $g near])}]
+      set ndiff [expr {max($ndiff, [dict get $g dnear])}]
+    }
+    foreach w [list $wp1 $wp2] {
+      set g [mos_geo p $w]
+      set pfar [expr {max($pfar, [dict get $g far])}]
+      set pnear [expr {min($pnear, [dict get $g near])}]
+      set pdiff [expr {min($pdiff, [dict get $g dnear])}]
+    }
+  }
+  set yin 0.0
+  # vss tap strip, its rail, the NMOS origins
+  set ytap0 1.0
+  set ytap1 [expr {$ytap0 + 0.36}]
+  set yn [expr {$ytap1 + 0.4 - $nfar}]
+  # PMOS origins: 1 um of gap between the gate pads, n-well 0.6 um from
+  # the NMOS diffusion
+  set yp [expr {max($yn + $nnear + 1.0 - $pnear, $yn + $ndiff + 0.6 + 0.5 - $pdiff)}]
+  set ygap [expr {($yn + $nnear + $yp + $pnear) / 2.0}]
+  set wtap0 [expr {$yp + $pfar + 0.4}]
+  set wtap1 [expr {$wtap0 + 0.36}]
+  set wlo [expr {$yp + $pdiff - 0.5}]
+  set whi [expr {$wtap1 + 0.4}]
+  set ybus [dict create]
+  set y [expr {$whi + 1.0 + 0.6 * ([llength $nets] - 1)}]
+  set ytop [expr {$y + 1.2}]
+  foreach net $nets {
+    dict set ybus $net $y
+    set y [expr {$y - 0.6}]
+  }
+  return [dict create yin $yin ytap0 $ytap0 ytap1 $ytap1 yn $yn yp $yp ygap $ygap \
+      wtap0 $wtap0 wtap1 $wtap1 wlo $wlo whi $whi ybus $ybus ytop $ytop]
+}
+
+proc plate_driver {cell tag a a2 rows yb wp1 wn1 wp2 wn2 nf2} {
+  dict with rows {}
+  set n1 [mos $cell MN1$tag n $wn1 1 $a  $yn $ytap1]
+  set p1 [mos $cell MP1$tag p $wp1 1 $a  $yp $wtap0]
+  set n2 [mos $cell MN2$tag n $wn2 $nf2 $a2 $yn $ytap1]
+  set p2 [mos $cell MP2$tag p $wp2 $nf2 $a2 $yp $wtap0]
+
+  # input
+  set gx [dict get $n1 gx]
+  set top [dict get $p1 gv]
+  rect metal3 [expr {$gx - 0.1}] $yin [expr {$gx + 0.1}] [expr {$top + 0.145}]
+  via via2 $gx [dict get $n1 gv]
+  via via2 $gx $top
+
+  # first inverter's output
+  set dx [dict get $n1 rx]
+  set y0 [dict get $n1 dv]
+  set y1 [dict get $p1 dv]
+  rect metal3 [expr {$dx - 0.1}] [expr {$y0 - 0.145}] [expr {$dx + 0.1}] [expr {$y1 + 0.145}]
+  via via2 $dx $y0
+  via via2 $dx $y1
+  set g2 [dict get $n2 gx]
+  rect metal2 [expr {$dx - 0.145}] [expr {$ygap - 0.1}] [expr {$g2 + 0.145}] [expr {$ygap + 0.1}]
+  via via2 $dx $ygap
+  set y0 [dict get $n2 gv]
+  set y1 [dict get $p2 gv]
+  rect metal3 [expr {$g2 - 0.1}] [expr {$y0 - 0.145}] [expr {$g2 + 0.1}] [expr {$y1 + 0.145}]
+  via via2 $g2 $y0
+  via via2 $g2 $y1
+  via via2 $g2 $ygap
+
+  # plate node
+  set bx [dict get $n2 rx]
+  set y0 [dict get $n2 dv]
+  rect metal3 [expr {$bx - 0.1}] [expr {$y0 - 0.145}] [expr {$bx + 0.1}] [expr {$yb + 0.145}]
+  via via2 $bx $y0
+  via via2 $bx [dict get $p2 dv]
+  via via2 $bx $yb
+  return [list $gx $bx]
+}
+
+# Draws the drivers, taps, rails, well and buses, and the vss riser at xv.
+# tracks: dict net -> list of x where the array's tracks meet each bus.
+proc driver_block {cell drivers rows tracks xv} {
+  set ybus [dict get $rows ybus]
+  dict with rows {}
+  set xmin 1e9
+  set xmax -1e9
+  set risers [dict create]
+  foreach d $drivers {
+    lassign $d tag net pin wp1 wn1 wp2 wn2 nf2 a a2
+    lassign [plate_driver $cell $tag $a $a2 $rows [dict get $ybus $net] \
+        $wp1 $wn1 $wp2 $wn2 $nf2] gx bx
+    label_port $pin metal3 [expr {$gx - 0.1}] $yin [expr {$gx + 0.1}] [expr {$yin + 0.5}]
+    dict lappend risers $net $bx
+    set xmin [expr {min($xmin, $a - 1.0)}]
+    set xmax [expr {max($xmax, $a2 + ($nf2 == 2 ? 1.3 : 1.0))}]
+  }
+  # substrate taps under the vss rail, n-well taps under the vref rail
+  rect psd $xmin $ytap0 $xmax $ytap1
+  rect psc [expr {$xmin + 0.1}] [expr {$ytap0 + 0.1}] [expr {$xmax - 0.1}] [expr {$ytap1 - 0.1}]
+  set vl [expr {min($xmin, $xv - 0.5)}]
+  rect metal1 $vl [expr {$ytap0 - 0.3}] $xmax $ytap1
+  label_port vss metal1 $vl [expr {$ytap0 - 0.3}] $xmax $ytap1
+  rect nwell [expr {$xmin - 0.4}] $wlo [expr {$xmax + 0.4}] $whi
+  rect nsd $xmin $wtap0 $xmax $wtap1
+  rect nsc [expr {$xmin + 0.1}] [expr {$wtap0 + 0.1}] [expr {$xmax - 0.1}] [expr {$wtap1 - 0.1}]
+  rect metal1 $xmin $wtap0 $xmax [expr {$wtap1 + 0.3}]
+  label_port vref metal1 $xmin $wtap0 $xmax [expr {$wtap1 + 0.3}]
+
+  # vss riser from the rail to the vss bus
+  set yv [expr {$ytap0 - 0.1}]
+  via via1 $xv $yv
+  rect metal2 [expr {$xv - 0.1}] [expr {$yv - 0.145}] [expr {$xv + 0.1}] [expr {$yv + 0.6}]
+  via via2 $xv [expr {$yv + 0.42}]
+  rect metal3 [expr {$xv - 0.1}] [expr {$yv + 0.42 - 0.145}] [expr {$xv + 0.1}] [expr {[dict get $ybus vss] + 0.145}]
+  via via2 $xv [dict get $ybus vss]
+  dict lappend risers vss $xv
+
+  # buses
+  dict for {net y} $ybus {
+    set xs [dict get $risers $net]
+    if {[dict exists $tracks $net]} { set xs [concat $xs [dict get $tracks $net]] }
+    set lo [tcl::mathfunc::min {*}$xs]
+    set hi [tcl::mathfunc::max {*}$xs]
+    rect metal2 [expr {$lo - 0.2}] [expr {$y - 0.15}] [expr {$hi + 0.2}] [expr {$y + 0.15}]
+  }
+}
