@@ -136,9 +136,15 @@ def read_code(at):
     return ["set tread = " + f"{at:.6g}", ".include $ROOT/benches/readout.inc", "print code"]
 
 
-def read_unit():
+def full_code(weight, offset):
+    """Code of a conversion that keeps every trial: 15 coarse units and 63 fine."""
+    return min(1023, max(0, 15 * weight + 63 - offset))
+
+
+def read_unit(weight, offset):
     """Fine unit by charge from the held conversion that follows the first one."""
-    return ["let scored_code = code", f"set tunit_end = {UNIT_END:.6g}", ".include $ROOT/benches/unit.inc",
+    return ["let scored_code = code", f"set unit_full = {full_code(weight, offset)}",
+            f"set tunit_end = {UNIT_END:.6g}", ".include $ROOT/benches/unit.inc",
             "let code = scored_code", "print code fine_unit_ff"]
 
 
@@ -162,7 +168,7 @@ def convert(conditions, name, cs, cp="8p", weight=62, offset=0, vdd=None, temp=N
     stop = CONVERT_READ + 0.2e-6
     if unit:
         params |= {"tunit": f"{UNIT_HOLD:.6g}"}
-        control += read_unit()
+        control += read_unit(weight, offset)
         stop = UNIT_END + 0.7e-6
     text = deck(conditions, f"conversion {name}", params, stop, control, vdd=vdd, temp=temp)
     found = values(simulate(conditions, name, text), ["code"] + (["fine_unit_ff"] if unit else []))

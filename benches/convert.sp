@@ -17,6 +17,7 @@ tran 10n 45.2u
 set tread = 29u
 .include $ROOT/benches/readout.inc
 let scored_code = code
+set unit_full = 993
 set tunit_end = 44.5e-6
 .include $ROOT/benches/unit.inc
 

@@ -22,6 +22,7 @@ meas tran done_at when v(done)=0.5 rise=1
 set tread = 39u
 .include $ROOT/benches/readout.inc
 let scored_code = code
+set unit_full = 993
 set tunit_end = 54.5e-6
 .include $ROOT/benches/unit.inc
 let code = scored_code

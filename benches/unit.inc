@@ -6,6 +6,7 @@
 * into the hold source. The fine unit is the charge of the six fine trials
 * over 63 units and the vref swing. tunit_end is that conversion's last
 * clock edge in seconds: the fine trials step at the six edges before it.
+* unit_full is the code of that conversion with every trial kept.
 * Leakage into the held node (some nA at fast and hot) is taken out at the
 * rate seen in the quiet 0.8 us after the last fine step.
 
@@ -14,8 +15,8 @@ let tread_unit = $tunit_end + 0.5e-6
 set tread = "$&tread_unit"
 .include $ROOT/benches/readout.inc
 let unit_code = code
-if unit_code ne 993
-  echo "Error: the unit conversion read $&unit_code, not 993: a trial was dropped"
+if unit_code ne $unit_full
+  echo "Error: the unit conversion read $&unit_code, not $unit_full: a trial was dropped"
   quit 1
 end
 

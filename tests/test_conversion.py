@@ -91,5 +91,16 @@ class Conditions(unittest.TestCase):
         self.assertEqual((found.vdd, found.temp), (1.08, -40.0))
 
 
+class FullCode(unittest.TestCase):
+    def test_known(self):
+        self.assertEqual(conv.full_code(62, 0), 993)
+        self.assertEqual(conv.full_code(61, 2), 976)
+
+    def test_clamps(self):
+        self.assertEqual(conv.full_code(64, 0), 1023)
+        self.assertEqual(conv.full_code(66, 0), 1023)
+        self.assertEqual(conv.full_code(0, 63), 0)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -32,7 +32,7 @@ def deck(unit_ff=16.0, vref=1.2, code=FULL, late_bit=None, sign=1, names=("qhold
         lines.append(f"C{bit} held b{bit} {unit_ff * 2 ** bit}f")
     for bit in range(10):
         lines.append(f"Vq{bit} q{bit} 0 {(code >> bit) & 1}")
-    lines += [".control", "tran 5n 11u", f"set tunit_end = {END:.6g}",
+    lines += [".control", "tran 5n 11u", f"set unit_full = {FULL}", f"set tunit_end = {END:.6g}",
               ".include $ROOT/benches/unit.inc", "print fine_unit_ff", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
