@@ -5,9 +5,11 @@ Paucap az_loop: phase margin of I1 in its auto-zero loop
 .param vdd=1.2
 
 * The chain's operating point diverges at ss, -40 C without a shunt on every
-* node; 1 GOhm puts a pole near 10 Hz on the input node, far below the loop,
-* and is over 100 times the output resistance of every stage.
-.option rshunt=1e9
+* node. At ss, -40 C the closed switch sits at a gate drive of vdda - V_M1 =
+* 0.52 V, below its threshold, and cannot supply 0.5 nA into a 1 GOhm shunt on
+* the input node; 100 GOhm puts that pole near 0.1 Hz, far below the loop, and
+* is still over 100 times the output resistance of every stage.
+.option rshunt=1e11
 
 .include $ROOT/benches/cells.inc
 .include $ROOT/spice/cdac_coarse.spice

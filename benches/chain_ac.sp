@@ -1,3 +1,4 @@
+Paucap chain_ac: I1 trip point, gain, transconductance and time constant
 * ============================================================================
 * chain_ac.sp : I1 trip point, I2 offset, gain, gm, time constant
 * ============================================================================
@@ -73,10 +74,12 @@ set fu = "$&fu"
 alterparam csh=1
 reset
 alter vb dc=$vac
-ac dec 10 10 1k
+ac dec 10 10 10meg
 let g = mag(i(vsh)/v(vx))
 meas ac gm find g at=100
+meas ac gmb find g at=3meg
 set gm = "$&gm"
+set gmb = "$&gmb"
 
 let vmr = $vm/$vd
 * C_out from the unity-gain frequency
@@ -84,6 +87,7 @@ let cout = $gm/(2*pi*$fu)
 let taun = $a0*cout/$gm*1e9
 let polen = 1/(2*pi*$f3)*1e9
 let gmu = $gm*1e6
+let gmbu = $gmb*1e6
 let coutf = cout*1e15
 echo "vm_v = $vm"
 echo "vm_ratio = $&vmr"
@@ -92,6 +96,7 @@ echo "offset_vx_uv = $offr"
 echo "offset_cp_lsb = $offl"
 echo "a0 = $a0"
 echo "gm_us = $&gmu"
+echo "gm_3mhz_us = $&gmbu"
 echo "a0_cout_gm_ns = $&taun"
 echo "cout_ff = $&coutf"
 echo "first_pole_ns = $&polen"

@@ -1,3 +1,4 @@
+Paucap chain_idd: chain supply current, enabled and disabled
 * ============================================================================
 * chain_idd.sp : chain supply current, enabled in reset and disabled
 * ============================================================================
@@ -33,16 +34,32 @@ XL5 0 o5 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
 XW4 o4 0 cparasitic c=10f
 XW5 o5 0 cparasitic c=10f
 
+* the same with en from a 1.08 V logic rail, whatever vdda is
+Vdc2 supc2 0 {vdd}
+Rdc2 supc2 vddc2 1
+Vddd vddd 0 1.08
+Veni2 eni2 0 PWL(0 1.08 4u 1.08 4.002u 0)
+Xden2 vddd 0 eni2 en2 drv
+Xch2 vddc2 0 en2 vx2 i1o2 o42 o52 chain
+Xsw2 vdda 0 az vx2 i1o2 azsw
+Cin2 vx2 0 50p
+XL42 0 o42 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
+XL52 0 o52 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
+
 .control
 set num_threads=1
-save i(vdc)
+save i(vdc) i(vdc2)
 tran 2n 6u
 let idd = -i(vdc)
+let idd2 = -i(vdc2)
 meas tran ion avg idd from=3u to=4u
+meas tran ion2 avg idd2 from=3u to=4u
 meas tran ioff avg idd from=5.5u to=6u
 let ionu = ion*1e6
 let ioffn = ioff*1e9
+let ion2u = ion2*1e6
 echo "idd_ua = $&ionu"
+echo "idd_en_1p08_ua = $&ion2u"
 echo "idd_off_na = $&ioffn"
 .endc
 .end

@@ -20,11 +20,11 @@ CL5 o5 0 20f
 
 .control
 set num_threads=1
-save i(vmx)
+save i(vmx) vdda
 tran 5n 3u
 meas tran ileak avg i(vmx) from=2u to=3u
 * charge over a 16 us conversion, in LSB of 16 fF x vdd
-let vd = {vdd}
+meas tran vd avg v(vdda) from=2u to=3u
 let q = ileak*16e-6
 let qlsb = q/(16e-15*vd)
 let ipa = ileak*1e12

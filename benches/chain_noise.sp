@@ -1,3 +1,4 @@
+Paucap chain_noise: input noise at 52 pF, a .noise estimate
 * ============================================================================
 * chain_noise.sp : input noise at 52 pF, an estimate from .noise
 * ============================================================================
@@ -11,6 +12,11 @@
 .param vdd=1.2
 .include $ROOT/build/xschem/chain.spice
 .include $ROOT/build/xschem/azsw.spice
+
+* At ss, -40 C the closed switch is below its threshold (vdda - V_M1 = 0.52 V)
+* and the operating point of the closed loop is not found without a shunt;
+* 100 GOhm on every node adds no noise that the band can see.
+.option rshunt=1e11
 
 .subckt drv vdda vss in out
 XP1 n1 in vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1

@@ -1,8 +1,9 @@
+Paucap chain_resolve: 0.1 LSB at vx resolved from the opposite rail
 * ============================================================================
 * chain_resolve.sp : 0.1 LSB at vx resolved from the opposite rail
 * ============================================================================
 .param vdd=1.2
-.param pol=1 prev=-1 cin=51p inj=0
+.param pol=1 prev=-1 cin=52p inj=0
 .include $ROOT/build/xschem/chain.spice
 .include $ROOT/build/xschem/azsw.spice
 .option method=gear reltol=1e-4
@@ -17,18 +18,19 @@ XN2 out n1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 Vdd vsup 0 PWL(0 0 0.2u {vdd})
 Rdd vsup vdda 1
 Ven en 0 PWL(0 0 0.2u {vdd})
-* supplies ramp up in 0.2 us; reset: the switch closes vx onto i1o, opens at 8 us. The previous trial
+* supplies ramp up in 0.2 us; reset: the switch closes vx onto i1o and opens
+* at 16 us, as in the converter's first reset after rst_n. The previous trial
 * puts 20 mV at vx on side prev for 1 us, saturating the chain; the trial
 * under test then leaves 0.1 LSB (0.1 x 16 fF x vdda / C_IN) on side pol.
 * C_IN = cin, of which 1 pF is the DAC step capacitor. The switch's injection
 * (inj, a fixed offset that the converter's trim removes) is measured first
 * and taken out of the last step, so the step is 0.1 LSB from the threshold.
-Vazi azi 0 PWL(0 {vdd} 8u {vdd} 8.002u 0)
+Vazi azi 0 PWL(0 {vdd} 16u {vdd} 16.002u 0)
 Xdr vdda 0 azi az drv
 Cin vx 0 {cin - 1p}
 Cdac vx dac 1p
-Vdac dac 0 PWL(0 0 8.5u 0 8.502u {prev*20m*cin/1p} 9.5u {prev*20m*cin/1p}
-+ 9.502u {pol*1.6e-3*vdd - inj*cin/1p})
+Vdac dac 0 PWL(0 0 16.5u 0 16.502u {prev*20m*cin/1p} 17.5u {prev*20m*cin/1p}
++ 17.502u {pol*1.6e-3*vdd - inj*cin/1p})
 Xch vdda 0 en vx i1o o4 o5 chain
 Xsw vdda 0 az vx i1o azsw
 * latch input pair and wire on each output
@@ -40,7 +42,7 @@ XW5 o5 0 cparasitic c=10f
 .control
 set num_threads=1
 save o4 o5 vx
-set cins = ( 51p 51p 17.5p 17.5p )
+set cins = ( 52p 52p 17.5p 17.5p )
 set pols = ( 1 -1 1 -1 )
 set names = ( up_52p dn_52p up_17p dn_17p )
 let k = 0
@@ -54,24 +56,24 @@ repeat 4
   alterparam prev=-$p
   alterparam inj=0
   reset
-  tran 0.5n 8.45u
-  meas tran va find v(vx) at=7.95u
-  meas tran vb find v(vx) at=8.45u
+  tran 0.5n 16.45u
+  meas tran va find v(vx) at=15.95u
+  meas tran vb find v(vx) at=16.45u
   let dq = vb - va
   set inj = "$&dq"
   echo "$nm: injection $inj V"
   alterparam inj=$inj
   reset
-  tran 0.5n 10.4u
+  tran 0.5n 18.4u
   let d = $p*(v(o4) - v(o5))
   * resolved: d last rises through 100 mV after the step and stays above it
   let tl = 1
   let dend = -1
-  meas tran tl when d=0.1 rise=last from=9.5u
-  meas tran dend find d at=10.39u
-  meas tran vm1 find v(vx) at=7.95u
-  meas tran vxs find v(vx) at=10.39u
-  let t = (tl - 9.501e-6)*1e9 + 1e9*(dend lt 0.1)
+  meas tran tl when d=0.1 rise=last from=17.5u
+  meas tran dend find d at=18.39u
+  meas tran vm1 find v(vx) at=15.95u
+  meas tran vxs find v(vx) at=18.39u
+  let t = (tl - 17.501e-6)*1e9 + 1e9*(dend lt 0.1)
   let dv = (vxs - vm1)*1e6
   echo "$nm: vm1 $&vm1 V, vx - vm1 at the end $&dv uV, d at the end $&dend V"
   set t_$nm = "$&t"
@@ -85,6 +87,6 @@ echo "t_resolve_dn_17p_ns = $t_dn_17p"
 let w = ($t_up_52p gt $t_dn_52p)*$t_up_52p + ($t_up_52p le $t_dn_52p)*$t_dn_52p
 let w2 = ($t_up_17p gt $t_dn_17p)*$t_up_17p + ($t_up_17p le $t_dn_17p)*$t_dn_17p
 let w = (w gt w2)*w + (w le w2)*w2
-echo "t_resolve_ns = $&w"
+echo "resolve_ns = $&w"
 .endc
 .end

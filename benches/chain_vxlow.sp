@@ -1,3 +1,4 @@
+Paucap chain_vxlow: charge leaving vx held below vss
 * ============================================================================
 * chain_vxlow.sp : charge leaving vx in 1 us held at -0.05 V
 * ============================================================================
