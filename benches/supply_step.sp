@@ -1,6 +1,6 @@
 Paucap supply_step: last residue moved by a 2 mV step on vdda, and on vref
 * ============================================================================
-* supply_step.sp : three conversions of 15 pF at C_P = 16 pF
+* supply_step.sp : three conversions of 14 pF at C_P = 16 pF
 * ============================================================================
 * The first conversion (ends 28.5 us) is the reference. vdda steps by 2 mV
 * just after the switch opens for the second (33.05 us), and vref by 2 mV
@@ -8,8 +8,10 @@ Paucap supply_step: last residue moved by a 2 mV step on vdda, and on vref
 * to the end of its conversion.
 *
 * The figure is the sensor reading at the last decision, in LSB (residue.inc).
+* 14 pF is the largest sensor in range at every corner: 15 pF lies above the
+* full scale at fast, where I1 saturates and no residue can be read.
 .param vdd=1.2 vref=1.2 vddd=1.2
-.param cs=15p cp=16p mode1=0 mode0=0 tmode=1 mode1b=0 mode0b=0 weight=62 offset=0
+.param cs=14p cp=16p mode1=0 mode0=0 tmode=1 mode1b=0 mode0b=0 weight=62 offset=0
 .param ramp0=0 tramp=1u trst=1.2u tunit=1 vhold=0.25
 .param tstepa=33.05u dstepa=2m tstepr=49.55u dstepr=2m tpause=1 tgap=2u tperiod=18u
 .include $ROOT/benches/cells.inc

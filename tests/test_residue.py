@@ -65,6 +65,10 @@ class Reading(unittest.TestCase):
         large = self.reading(499, 0.5, 0.68, 0.48)["residue"]
         self.assertAlmostEqual(small, 2 * large, delta=1e-4)
 
+    def test_saturated_output_fails(self):
+        status, log = run(deck(993, 0.5, 0.0, 0.001))
+        self.assertTrue(status != 0 or re.search(r"(?m)^Error", log), "a saturated output gave a reading")
+
     def test_missing_probe_fails(self):
         status, log = run(deck(499, 0.5, 0.58, 0.48, probe="other"))
         self.assertTrue(status != 0 or re.search(r"(?m)^Error", log), "a missing probe gave no error")

@@ -8,8 +8,9 @@ the wall time of the run from its first file to its log's last write."""
 import sys
 from pathlib import Path
 
-CONVERSIONS = {"convert": 1, "powerup": 1, "energy": 1, "cp_shift": 3, "codes": 7,
-               "temp_shift": 4, "vdd_shift": 4, "ratio": 2, "az_loop": 0, "handshake": 0}
+CONVERSIONS = {"convert": 2, "powerup": 2, "energy": 1, "cp_shift": 3, "cp_shift_edges": 4,
+               "sense_window": 1, "supply_step": 3, "codes": 9, "temp_shift": 4, "vdd_shift": 4,
+               "ratio": 2, "az_loop": 0, "chain_resolve": 0, "handshake": 0}
 
 
 def seconds(run):
