@@ -80,6 +80,15 @@ signoff: all
 
 check: test signoff
 
+# picture of the drawn cells for the README (generated, committed)
+LYP = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+
+.PHONY: pictures
+pictures: doc/core_layout.png
+
+doc/core_layout.png: tools/layout_png.py $(DRAWN:%=build/layout/%.gds)
+	klayout -zz -r tools/layout_png.py -rd cells="$(DRAWN:%=build/layout/%.gds)" -rd png=$@ -rd lyp=$(LYP)
+
 # block benches and one conversion at the corner crossings (not in CI)
 .PHONY: crossings
 crossings: all

@@ -7,7 +7,10 @@ Paucap supply_step: last residue moved by a 2 mV step on vdda, and on vref
 * just after the excitation falls for the third (49.55 us); each step lasts
 * to the end of its conversion.
 *
-* The figure is the sensor reading at the last decision, in LSB (residue.inc).
+* The figure is the sensor reading at the last decision, in LSB (residue.inc),
+* with one LSB step of I1's output for all three conversions: the largest of
+* their three, since a trial-8 level near the rail compresses the step (at
+* slow it read 0.18 V in one conversion and 0.27 V in the other two).
 * 14 pF is the largest sensor in range at every corner: 15 pF lies above the
 * full scale at fast, where I1 saturates and no residue can be read.
 .param vdd=1.2 vref=1.2 vddd=1.2
@@ -21,15 +24,29 @@ Paucap supply_step: last residue moved by a 2 mV step on vdda, and on vref
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(done) v(xdut.i1o) v(vref)
 tran 10n 61.2u
 
-let readings = vector(3)
+let dacs = vector(3)
+let resets = vector(3)
+let lasts = vector(3)
+let steps = vector(3)
 let conversion = 0
 while conversion lt 3
   let last = 28.5e-6 + 16e-6 * conversion
   set last = "$&last"
   .include $ROOT/benches/residue.inc
-  let readings[conversion] = reading
+  let dacs[conversion] = dac
+  let resets[conversion] = out_reset
+  let lasts[conversion] = out_trial9
+  let steps[conversion] = per_lsb
   print code per_lsb residue reading
   let conversion = conversion + 1
+end
+
+let per_lsb_common = vecmax(steps)
+let residues = (resets - lasts) / per_lsb_common
+let readings = dacs - residues
+if vecmax(abs(residues)) gt 4
+  echo "Error: a residue of the common step lies outside I1's linear range"
+  quit 1
 end
 
 meas tran vref_level find v(vref) at=20u
@@ -39,7 +56,7 @@ let dvm_vref_expected_lsb = (readings[0] + 62) * 2e-3 / vref_level
 let reading_ref = readings[0]
 let reading_vdda = readings[1]
 let reading_vref = readings[2]
-print reading_ref reading_vdda reading_vref
+print per_lsb_common reading_ref reading_vdda reading_vref
 print dvm_lsb dvm_vref_lsb dvm_vref_expected_lsb
 .endc
 .end

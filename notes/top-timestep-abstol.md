@@ -1,5 +1,5 @@
-# Timestep too small at slow with abstol 100 pA
+# Timestep too small at slow and in the trim
 
-Cause: supply_step stopped with "timestep too small" at 0.65 us in the supply ramp at ss, -40 C, and the extracted latch did the same at a 0.7 V input common mode, both with gear and abstol = 100 pA.
+Cause: with gear and abstol = 100 pA, supply_step stopped with "timestep too small" at 0.65 us in the supply ramp at ss, -40 C. abstol = 10 pA cleared that case on one run but stopped the trim conversions at typ at 35.6 us, and the ramp case again on the next netlist.
 
-Fix: abstol = 10 pA for every converter run; one conversion took the same time.
+Fix: gear with abstol = 100 pA and reltol = 1e-4 for every converter run. Both cases then finish; one trim took 54 s against 40 s without the tighter relative tolerance.
