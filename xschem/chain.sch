@@ -253,7 +253,7 @@ C {lab_pin.sym} 3040 -940 0 0 {name=l150 sig_type=std_logic lab=o2}
 C {lab_pin.sym} 3080 -910 2 0 {name=l151 sig_type=std_logic lab=p3}
 C {lab_pin.sym} 3080 -940 2 0 {name=l152 sig_type=std_logic lab=a3}
 T {input} 3170 -950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3060 -820 0 0 {name=MPC3 l=0.2u w=0.375u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3060 -820 0 0 {name=MPC3 l=0.2u w=0.38u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3080 -850 2 0 {name=l153 sig_type=std_logic lab=p3}
 C {lab_pin.sym} 3040 -820 0 0 {name=l154 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 3080 -790 2 0 {name=l155 sig_type=std_logic lab=o3}
@@ -296,7 +296,7 @@ C {lab_pin.sym} 3600 -940 0 0 {name=l178 sig_type=std_logic lab=o3}
 C {lab_pin.sym} 3640 -910 2 0 {name=l179 sig_type=std_logic lab=p4}
 C {lab_pin.sym} 3640 -940 2 0 {name=l180 sig_type=std_logic lab=a4}
 T {input} 3730 -950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3620 -820 0 0 {name=MPC4 l=0.2u w=0.375u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3620 -820 0 0 {name=MPC4 l=0.2u w=0.38u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3640 -850 2 0 {name=l181 sig_type=std_logic lab=p4}
 C {lab_pin.sym} 3600 -820 0 0 {name=l182 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 3640 -790 2 0 {name=l183 sig_type=std_logic lab=out4}
@@ -339,7 +339,7 @@ C {lab_pin.sym} 4160 -940 0 0 {name=l206 sig_type=std_logic lab=out4}
 C {lab_pin.sym} 4200 -910 2 0 {name=l207 sig_type=std_logic lab=p5}
 C {lab_pin.sym} 4200 -940 2 0 {name=l208 sig_type=std_logic lab=a5}
 T {input} 4290 -950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4180 -820 0 0 {name=MPC5 l=0.2u w=0.375u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4180 -820 0 0 {name=MPC5 l=0.2u w=0.38u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4200 -850 2 0 {name=l209 sig_type=std_logic lab=p5}
 C {lab_pin.sym} 4160 -820 0 0 {name=l210 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 4200 -790 2 0 {name=l211 sig_type=std_logic lab=out5}

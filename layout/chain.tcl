@@ -1,0 +1,785 @@
+# ============================================================================
+# chain.tcl : amplifier chain layout, written to chain.gds
+# ============================================================================
+# Floorplan, bottom to top:
+#   c3  NMOS source and drain tracks (metal3)
+#   substrate tap strip
+#   NMOS row, gate contacts up
+#   c2n NMOS gate tracks
+#   vx between two vss shields
+#   c2p PMOS gate tracks
+#   PMOS row, gate contacts down, one n-well for each bulk net
+#   n-well tap strips
+#   c1  PMOS source and drain tracks
+#   the two bias MIM capacitors, RISO's legs beside them
+# RREF stands as a snake of vertical legs right of the rows. Every
+# terminal reaches its channel on a vertical metal2 stub and a via2; nets in
+# more than one channel are joined by vertical metal4 straps. vx is one
+# metal3 track: MP1's gate stubs come down to it, MN1's come up.
+
+set cell chain
+units microns
+drc off
+snap internal
+
+# ---- Tracks
+# Each channel is a list of rows, bottom first; nets on one row must not
+# overlap. NAME.k is one more track of supply NAME.
+
+set tracks [dict create \
+  c3  {vss {enb se vcp1 i1o o2 o3 out4 out5} {ena sx vcp n2 n3 n4 n5} \
+       {ng s1 s2 s3 s4 s5} {vbr n1} ns} \
+  c2n {{en ena ng vcp1 s1 s2 o2 o3 out4} {enb sx vcp i1o s3 s4 s5} vss.1} \
+  c2p {vx vss.2 {en vbr vcp1 s2 o3 out4} {enb vbp s1 i1o o2 s4 s5} \
+       {ena vcp} {vss s3}} \
+  c1  {{enb ena sx ng vcp1 i1o o2 o3 out4 out5} {vbr p1 p2 p3 p4 p5} \
+       {vbp s1 s2 s3 s4 s5} vcp a1 a2 a3 a4 a5 vdda}]
+
+set pitch 0.48
+proc span_of {chan} {
+  global tracks pitch
+  return [expr {$pitch * [llength [dict get $tracks $chan]]}]
+}
+
+# ---- Painting
+
+proc g {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
+
+proc rect {layer x1 y1 x2 y2} {
+  box values [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+  paint $layer
+}
+
+# one cut; the wires on both sides are 0.2 um wide and run 0.15 um past it
+proc via {layer x y} {
+  rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# metal3 track spans, as min and max x for each track and channel
+array set span {}
+proc reach {net chan x} {
+  global span
+  if {[info exists span($net,$chan)]} {
+    lassign $span($net,$chan) a b
+    set span($net,$chan) [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+  } else {
+    set span($net,$chan) [list $x $x]
+  }
+}
+
+set chan0 [dict create]
+proc track_y {net chan} {
+  global tracks pitch chan0
+  set i 0
+  foreach row [dict get $tracks $chan] {
+    if {$net in $row} { return [expr {[dict get $chan0 $chan] + $pitch * $i}] }
+    incr i
+  }
+  error "net $net has no track in $chan"
+}
+
+# vertical metal2 from a terminal to its track, and the via2 there
+proc stub {x y net chan} {
+  set ty [track_y $net $chan]
+  if {$ty < $y} {
+    set lo [expr {min($ty - 0.15, $y - 0.6)}]
+    rect metal2 [expr {$x - 0.1}] $lo [expr {$x + 0.1}] [expr {$y + 0.15}]
+  } else {
+    set hi [expr {max($ty + 0.15, $y + 0.6)}]
+    rect metal2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] $hi
+  }
+  # MP1's and MN1's gate stubs meet on vx from both sides: a stub that
+  # comes within 0.6 um of another's via2 joins it on metal2 instead
+  if {$net eq "vx"} {
+    foreach vx $::vxvias {
+      if {abs($vx - $x) < 0.6} {
+        rect metal2 [expr {min($vx, $x) - 0.1}] [expr {$ty - 0.15}] [expr {max($vx, $x) + 0.1}] [expr {$ty + 0.15}]
+        return
+      }
+    }
+    lappend ::vxvias $x
+  }
+  via via2 $x $ty
+  reach $net $chan $x
+  lappend ::stubx($chan) $x
+}
+set vxvias {}
+array set stubx {}
+
+# vertical metal4 through the named tracks, with a via3 on each
+proc strap {x pairs} {
+  set ys {}
+  foreach {net chan} $pairs {
+    set y [track_y $net $chan]
+    lappend ys $y
+    via via3 $x $y
+    reach $net $chan $x
+  }
+  set lo [tcl::mathfunc::min {*}$ys]
+  set hi [tcl::mathfunc::max {*}$ys]
+  rect metal4 [expr {$x - 0.1}] [expr {$lo - 0.15}] [expr {$x + 0.1}] [expr {$hi + 0.15}]
+}
+
+# ---- Devices
+
+# the first gencell of a session lands in the generated cell itself: spend
+# it on a scratch cell that is never written
+load scratch
+box values 0 0 0 0
+magic::gencell sg13g2::sg13_lv_nmos warmup w 0.3 l 0.13 nf 1
+load $cell
+box values 0 0 0 0
+
+array set term {}
+array set cellterms {}
+array set devbox {}
+
+# Place a device with its lower left corner at x (and y for PMOS; an NMOS
+# hangs from y, its top edge). wf is the finger width. Records the gate's
+# via1 and the source and drain strips.
+proc device {name type x y wf l nf} {
+  global cell term cellterms devbox
+  if {$type eq "p"} {
+    set args [list topc 0 botc 1]
+    set gen sg13g2::sg13_lv_pmos
+    set sgn -1
+  } else {
+    set args [list topc 1 botc 0]
+    set gen sg13g2::sg13_lv_nmos
+    set sgn 1
+  }
+  # the gate's via1 sits 0.45 um out beyond its pad (or the bar joining the
+  # fingers' pads): the generator's own gate metal2 lands 0.1 um from the
+  # source and drain strips' metal2
+  lappend args viagate 0
+  if {$nf > 1} { lappend args conn_gates 1 }
+  # a narrow PMOS with a long gate: the generator's gate pad spans the gate
+  # and comes 0.15 um from the source and drain pads (M1.b); its contact is
+  # drawn here instead, a narrow poly neck out from the gate's centre
+  set owngate [expr {$type eq "p" && $wf < 0.3 && $l >= 1}]
+  if {$owngate} { lset args 1 0; lset args 3 0 }
+  load $cell
+  box position ${x}um 0
+  magic::gencell $gen $name w $wf l $l nf $nf guard 0 {*}$args
+  load $cell
+  select cell $name
+  set ibox [box values]
+  if {$type eq "p"} {
+    set ty $y
+  } else {
+    set ty [expr {$y - ([lindex $ibox 3] - [lindex $ibox 1])}]
+  }
+  move to [g $x]um [g $ty]um
+  set ibox [box values]
+  set dev [instance list celldef $name]
+  select clear
+
+  # terminal labels in the device's own coordinates, once for each variant
+  if {![info exists cellterms($dev)]} {
+    load $dev
+    box values 0 0 0 0
+    select top cell
+    set cbox [box values]
+    select clear
+    set labs {}
+    set p [port first]
+    while {$p >= 0} {
+      set lab [port $p name]
+      box values 0 0 0 0
+      findlabel $lab
+      lappend labs $lab [lrange [box values] 0 1]
+      set p [port $p next]
+    }
+    set cellterms($dev) [list $cbox $labs]
+    load $cell
+    box values 0 0 0 0
+  }
+  lassign $cellterms($dev) cbox labs
+  lassign $ibox ix1 iy1 ix2 iy2
+  lassign $cbox cx1 cy1 cx2 cy2
+  set dx [expr {$ix1 - $cx1}]
+  set dy [expr {$iy1 - $cy1}]
+  set devbox($name) $ibox
+
+  # poly ends 0.18 um past the 0.15 um channel; the contact sits 0.17 um
+  # from the diffusion
+  if {$owngate} {
+    set cx [expr {($ix1 + $ix2) / 2.0}]
+    set cy [expr {($iy1 + $iy2) / 2.0}]
+    set pe [expr {$cy - 0.255}]
+    set yc [expr {$pe - 0.145}]
+    rect poly [expr {$cx - 0.15}] [expr {$yc - 0.15}] [expr {$cx + 0.15}] [expr {$pe + 0.01}]
+    rect metal1 [expr {$cx - 0.15}] [expr {$yc - 0.15}] [expr {$cx + 0.15}] [expr {$yc + 0.15}]
+    rect pc [expr {$cx - 0.08}] [expr {$yc - 0.08}] [expr {$cx + 0.08}] [expr {$yc + 0.08}]
+    set gx $cx
+    set gy $yc
+  }
+  foreach {lab xy} $labs {
+    lassign $xy lx ly
+    if {[string match G* $lab] && ![info exists gx]} {
+      set gx [expr {$lx + $dx}]
+      set gy [expr {$ly + $dy}]
+    } elseif {$lab eq "D" || $lab eq "D0"} {
+      set x0 [expr {$lx + $dx}]
+      set sdy [expr {$ly + $dy}]
+    } elseif {$lab eq "S" || $lab eq "S1"} {
+      set xs1 [expr {$lx + $dx}]
+    }
+  }
+  # strip pitch: l + 0.38 um, more where narrow pads widen the strips
+  set fp [expr {$xs1 - $x0}]
+
+  if {$nf > 1} { set gx [expr {$x0 + $fp * $nf / 2.0}] }
+  set vy [expr {$gy + 0.45 * $sgn}]
+  rect metal1 [expr {$gx - 0.105}] [expr {min($gy, $vy - 0.15)}] \
+    [expr {$gx + 0.105}] [expr {max($gy, $vy + 0.15)}]
+  via via1 $gx $vy
+  set gy $vy
+  set term($name,G) [list $gx $gy]
+  set term($name,S) {}
+  set term($name,D) {}
+  for {set k 0} {$k <= $nf} {incr k} {
+    set kind [expr {$k % 2 ? "S" : "D"}]
+    set sx [expr {$x0 + $fp * $k}]
+    lappend term($name,$kind) [list $sx $sdy]
+    # a narrow device's pads are under the metal1 area rule (M1.d): carry
+    # them 0.4 um from their centre away from the gate
+    if {$wf < 0.45} {
+      set yb [expr {$sdy - 0.4 * $sgn}]
+      rect metal1 [expr {$sx - 0.13}] [expr {min($sdy, $yb)}] [expr {$sx + 0.13}] [expr {max($sdy, $yb)}]
+    }
+  }
+  return $ibox
+}
+
+# row placement, left to right
+set gap 0.30
+proc place {name type wf l nf} {
+  global x gap prow_y nrow_top
+  set y [expr {$type eq "p" ? $prow_y : $nrow_top}]
+  set b [device $name $type $x $y $wf $l $nf]
+  set x [expr {[lindex $b 2] + $gap}]
+}
+
+# ---- Rows and channels, bottom to top
+
+set c3_0     1.00
+set ptap_y   [expr {$c3_0 + [span_of c3] + 0.30}]
+set nrow_top [expr {$ptap_y + 0.44 + 6.30}]
+set c2n_0    [expr {$nrow_top + 0.80}]
+set c2p_0    [expr {$c2n_0 + [span_of c2n]}]
+set prow_y   [expr {$c2p_0 + [span_of c2p] + 0.50}]
+set ntap_y   [expr {$prow_y + 5.00}]
+set c1_0     [expr {$ntap_y + 1.20}]
+set cap_y    [expr {$c1_0 + [span_of c1] + 3.00}]
+dict set chan0 c3 $c3_0
+dict set chan0 c2n $c2n_0
+dict set chan0 c2p $c2p_0
+dict set chan0 c1 $c1_0
+
+# ---- PMOS row: one n-well island for each bulk net
+# Islands are 2.4 um apart (NW.b1, 1.8 um between wells of different nets);
+# each starts with 1.2 um for its tap strip's via. In I2-I5 the cascode
+# stands last, next to the following stage's input.
+
+set wells {}
+set x 1.2
+proc well_begin {net} {
+  global x well_x well_net
+  set well_x [expr {$x - 1.2}]
+  set well_net $net
+}
+proc well_end {} {
+  global x gap wells well_x well_net
+  set x2 [expr {$x - $gap + 0.6}]
+  lappend wells [list $well_net $well_x $x2]
+  set x [expr {$x2 + 2.4 + 1.2}]
+}
+
+well_begin vdda
+place MXP1 p 0.15 1    1
+place MXP2 p 0.6  0.13 1
+place MOF  p 0.3  0.13 1
+place MSU  p 0.15 20   1
+place MRP1 p 4    1    1
+place MRP2 p 4    1    1
+place MBP1 p 0.5  1    1
+place MBP  p 0.5  1    1
+place MH1  p 4    1    11
+place MH2  p 3.665 1   3
+place MH3  p 4    1    1
+place MH4  p 4    1    1
+place MH5  p 4    1    1
+well_end
+
+# I1: input and its shunt replica interdigitated, A B A B B A B A, two
+# fingers a unit; the cascode beside them on I2's side, which keeps i1o short
+well_begin a1
+foreach {k u} {0 A 1 B 2 A 3 B 4 B 5 A 6 B 7 A} {
+  set name [expr {$u eq "A" ? "MP1_$k" : "MSP1_$k"}]
+  place $name p 4 0.5 2
+}
+place MPC1 p 3 0.2 2
+well_end
+
+foreach k {2 3 4 5} {
+  well_begin a$k
+  if {$k == 2} {
+    place MP2  p 4 0.5 1
+    place MSP2 p 4 0.5 1
+    place MPC2 p 1.5 0.2 1
+  } else {
+    place MP$k  p 2 0.5 1
+    place MSP$k p 2 0.5 3
+    place MPC$k p 0.38 0.2 1
+  }
+  well_end
+}
+set prow_end $x
+
+# ---- NMOS row
+
+set x 1.2
+place MXN1 n 0.5  0.13 1
+place MXN2 n 0.3  0.13 1
+place MROF n 0.3  0.13 1
+place MSE  n 0.3  0.13 1
+place MSK  n 0.3  1    1
+place MSS  n 5    0.5  2
+place MRN1 n 5    0.5  2
+place MRN2 n 5    0.5  16
+place MDP1 n 0.5  0.5  1
+place MKP1 n 5    5    1
+place MDP  n 0.5  0.5  1
+place MKP  n 5    5    1
+# I1 under its PMOS: the input and its replica interdigitated likewise, one
+# finger a unit, the cascode beside them
+set x [expr {max($x, [lindex $devbox(MP1_0) 0])}]
+foreach {k u} {0 A 1 B 2 A 3 B 4 B 5 A 6 B 7 A} {
+  set name [expr {$u eq "A" ? "MN1_$k" : "MSN1_$k"}]
+  place $name n 0.15 0.2 1
+}
+set x [expr {max($x, [lindex $devbox(MPC1) 0])}]
+place MNC1 n 4    1    2
+foreach k {2 3 4 5} {
+  set x [expr {max($x, [lindex $devbox(MP$k) 0])}]
+  if {$k == 2} {
+    place MN2  n 0.15 0.2 1
+    place MSN2 n 0.15 0.2 1
+    set x [expr {max($x, [lindex $devbox(MPC2) 0])}]
+    place MNC2 n 2    1   1
+  } else {
+    place MN$k  n 0.15 0.2 1
+    place MSN$k n 0.15 0.2 3
+    set x [expr {max($x, [lindex $devbox(MPC$k) 0])}]
+    place MNC$k n 0.5  1   1
+  }
+}
+set nrow_end $x
+
+# ---- Device wiring: D, S and G nets
+# D names the outer strips of a two-finger device, S the shared middle one:
+# i1o and p1 take the middle strips, which halves their junctions.
+
+proc wire {name chan_sd chan_g nets} {
+  global term
+  foreach {kind net} $nets {
+    if {$kind eq "G"} {
+      lassign $term($name,G) gx gy
+      # vx is one track, at the foot of the PMOS gate channel
+      stub $gx $gy $net [expr {$net eq "vx" ? "c2p" : $chan_g}]
+    } else {
+      foreach xy $term($name,$kind) {
+        lassign $xy sx sy
+        stub $sx $sy $net $chan_sd
+      }
+    }
+  }
+}
+
+set pmos {
+  MXP1 {D enb  S vdda G en}
+  MXP2 {D ena  S vdda G enb}
+  MOF  {D vbr  S vdda G ena}
+  MSU  {D sx   S vdda G vss}
+  MRP1 {D vbr  S vdda G vbr}
+  MRP2 {D ng   S vdda G vbr}
+  MBP1 {D vcp1 S vdda G vbr}
+  MBP  {D vcp  S vdda G vbr}
+  MH1  {D a1   S vdda G vbr}
+  MH2  {D a2   S vdda G vbp}
+  MH3  {D a3   S vdda G vbp}
+  MH4  {D a4   S vdda G vbp}
+  MH5  {D a5   S vdda G vbp}
+  MPC1 {D p1   S i1o  G vcp1}
+  MP2  {D p2   S a2   G i1o}
+  MPC2 {D o2   S p2   G vcp}
+  MSP2 {D s2   S a2   G s2}
+  MP3  {D p3   S a3   G o2}
+  MPC3 {D o3   S p3   G vcp}
+  MSP3 {D s3   S a3   G s3}
+  MP4  {D p4   S a4   G o3}
+  MPC4 {D out4 S p4   G vcp}
+  MSP4 {D s4   S a4   G s4}
+  MP5  {D p5   S a5   G out4}
+  MPC5 {D out5 S p5   G vcp}
+  MSP5 {D s5   S a5   G s5}
+}
+foreach k {0 2 5 7} { lappend pmos MP1_$k {D a1 S p1 G vx} }
+foreach k {1 3 4 6} { lappend pmos MSP1_$k {D s1 S a1 G s1} }
+foreach {name nets} $pmos { wire $name c1 c2p $nets }
+
+set nmos {
+  MXN1 {D enb  S vss G en}
+  MXN2 {D ena  S vss G enb}
+  MROF {D ng   S vss G enb}
+  MSE  {D se   S vss G ena}
+  MSK  {D vbr  S se  G sx}
+  MSS  {D sx   S vss G ng}
+  MRN1 {D ng   S vss G ng}
+  MRN2 {D vbr  S ns  G ng}
+  MDP1 {D vcp1 S vss G vcp1}
+  MKP1 {D vss  S vss G vcp1}
+  MDP  {D vcp  S vss G vcp}
+  MKP  {D vss  S vss G vcp}
+  MNC1 {D n1   S i1o G s1}
+  MNC2 {D o2   S n2  G s2}
+  MN2  {D n2   S vss G i1o}
+  MSN2 {D s2   S vss G s2}
+  MNC3 {D o3   S n3  G s3}
+  MN3  {D n3   S vss G o2}
+  MSN3 {D s3   S vss G s3}
+  MNC4 {D out4 S n4  G s4}
+  MN4  {D n4   S vss G o3}
+  MSN4 {D s4   S vss G s4}
+  MNC5 {D out5 S n5  G s5}
+  MN5  {D n5   S vss G out4}
+  MSN5 {D s5   S vss G s5}
+}
+foreach k {0 2 5 7} { lappend nmos MN1_$k {D n1 S vss G vx} }
+foreach k {1 3 4 6} { lappend nmos MSN1_$k {D s1 S vss G s1} }
+foreach {name nets} $nmos { wire $name c3 c2n $nets }
+
+
+# ---- Resistors: rppd legs in series
+# RREF stands right of the rows, RISO lies above the PMOS tracks beside the
+# capacitors
+
+set rx0 [expr {max($prow_end, $nrow_end) + 2.0}]
+set rpitch 1.50
+set rbot [expr {$ptap_y + 1.0}]
+# a snake of n segments of length l from net a to net b; both ends at the
+# bottom, since n is even
+proc snake {tag n l a b} {
+  global cell rx0 rpitch rbot
+  set ends {}
+  for {set k 0} {$k < $n} {incr k} {
+    set name ${tag}_$k
+    set xc [expr {$rx0 + $rpitch * $k}]
+    set yc [expr {$rbot + $l / 2.0 + 0.43}]
+    load $cell
+    box position 0 0
+    magic::gencell sg13g2::rppd $name w 0.5 l $l bar 0 guard 0
+    load $cell
+    select cell $name
+    set ib [box values]
+    set wx [expr {[lindex $ib 2] - [lindex $ib 0]}]
+    set wy [expr {[lindex $ib 3] - [lindex $ib 1]}]
+    move to [g [expr {$xc - $wx / 2.0}]]um [g [expr {$yc - $wy / 2.0}]]um
+    select clear
+    set ytop [expr {$yc + $l / 2.0 + 0.24}]
+    set ybot [expr {$yc - $l / 2.0 - 0.24}]
+    # metal1 jumpers: tops join k to k+1 for even k, bottoms for odd k
+    if {$k + 1 < $n} {
+      set yj [expr {$k % 2 ? $ybot : $ytop}]
+      rect metal1 [expr {$xc - 0.23}] [expr {$yj - 0.145}] [expr {$xc + $rpitch + 0.23}] [expr {$yj + 0.145}]
+    }
+    # the generator's terminal metal2 is under the area rule (M2.d)
+    foreach yt [list $ytop $ybot] {
+      rect metal2 [expr {$xc - 0.18}] [expr {$yt - 0.25}] [expr {$xc + 0.18}] [expr {$yt + 0.25}]
+    }
+    if {$k == 0} { lappend ends $xc $ybot }
+    if {$k == $n - 1} { lappend ends $xc $ybot }
+  }
+  # EXTBlock over the snake, 0.18 um beyond its poly; Magic writes none
+  set x1 [expr {$rx0 - 0.43}]
+  set x2 [expr {$rx0 + $rpitch * ($n - 1) + 0.43}]
+  lassign $ends xa ya xb yb
+  stub $xa $ya $a c3
+  stub $xb $yb $b c3
+  set ::rx0 [expr {$rx0 + $rpitch * $n + 1.5}]
+  return [list $x1 $x2 [expr {$rbot - 0.25}] [expr {$rbot + $l + 1.12}]]
+}
+# The schematic's l is one leg of a bent resistor, which the model lengthens
+# by 0.727 um for each bend: RREF (l = 36 um, b = 3) is drawn as four legs of
+# 36.545 um and RISO (l = 80 um, b = 11) as twelve of 80.665 um, so the
+# extracted resistors carry the schematic's length; their extra heads add
+# 0.6 % to RREF and 0.3 % to RISO (ngspice, typ).
+set hints {}
+
+# ---- MIM capacitors: top plates vbr (CB1) and vbp (CB), bottoms on vdda
+
+set capw 25
+set blocked {}
+proc mim {name x net} {
+  global cell cap_y capw
+  load $cell
+  box position 0 0
+  magic::gencell sg13g2::cap_cmim $name w $capw l $capw
+  load $cell
+  select cell $name
+  set ib [box values]
+  move to [g $x]um [g $cap_y]um
+  set ib [box values]
+  select clear
+  lassign $ib x1 y1 x2 y2
+  set xc [expr {($x1 + $x2) / 2.0}]
+  # top plate: a TopMetal1 tab down to a TopVia1 stack onto the net's track
+  set xs [expr {$xc - 6.0}]
+  set ys [expr {$y1 - 1.5}]
+  rect metal6 [expr {$xs - 1.0}] [expr {$ys - 0.73}] [expr {$xs + 1.0}] [expr {$y1 + 1.5}]
+  rect metal5 [expr {$xs - 0.31}] [expr {$ys - 1.0}] [expr {$xs + 0.31}] [expr {$ys + 0.31}]
+  rect via5 [expr {$xs - 0.31}] [expr {$ys - 0.31}] [expr {$xs + 0.31}] [expr {$ys + 0.31}]
+  via via4 $xs [expr {$ys - 0.7}]
+  set ty [track_y $net c1]
+  rect metal4 [expr {$xs - 0.15}] [expr {$ty - 0.15}] [expr {$xs + 0.15}] [expr {$ys - 0.55}]
+  via via3 $xs $ty
+  reach $net c1 $xs
+  lappend ::blocked $xs
+  # bottom plate: a Metal5 tab down to via4 and a metal4 drop onto vdda
+  set xb [expr {$xc + 6.0}]
+  set yb [expr {$y1 - 1.5}]
+  rect metal5 [expr {$xb - 0.5}] [expr {$yb - 0.3}] [expr {$xb + 0.5}] [expr {$y1 + 0.5}]
+  via via4 $xb $yb
+  set ty [track_y vdda c1]
+  rect metal4 [expr {$xb - 0.15}] [expr {$ty - 0.15}] [expr {$xb + 0.15}] [expr {$yb + 0.15}]
+  via via3 $xb $ty
+  reach vdda c1 $xb
+  lappend ::blocked $xb
+  return $ib
+}
+set cb1 [mim CB1 2.0 vbr]
+set cb  [mim CB [expr {[lindex $cb1 2] + 3.0}] vbp]
+
+# RISO: n horizontal legs from y0 up, both ends on the left; the first leg's
+# end drops straight to its track, the last one's 1 um further left, clear of
+# the other legs' pads. The drops keep 0.5 um from every PMOS track stub.
+proc snake_h {tag n l a b x0 y0} {
+  global cell rpitch wells
+  set xl [expr {$x0 + 1.2}]
+  set busy $::stubx(c1)
+  foreach w $wells { lappend busy [expr {[lindex $w 1] + 0.8}] }
+  set ok 0
+  while {!$ok} {
+    set ok 1
+    foreach bx $busy {
+      if {abs($bx - $xl) < 0.5 || abs($bx - ($xl - 1.0)) < 0.5} { set ok 0; break }
+    }
+    if {!$ok} { set xl [expr {$xl + 0.05}] }
+  }
+  set xc [expr {$xl + $l / 2.0 + 0.24}]
+  set xr [expr {$xc + $l / 2.0 + 0.24}]
+  for {set k 0} {$k < $n} {incr k} {
+    set name ${tag}_$k
+    set yc [expr {$y0 + $rpitch * $k}]
+    load $cell
+    box position 0 0
+    magic::gencell sg13g2::rppd $name w 0.5 l $l bar 0 guard 0
+    load $cell
+    select cell $name
+    clockwise 90
+    set ib [box values]
+    set wx [expr {[lindex $ib 2] - [lindex $ib 0]}]
+    set wy [expr {[lindex $ib 3] - [lindex $ib 1]}]
+    move to [g [expr {$xc - $wx / 2.0}]]um [g [expr {$yc - $wy / 2.0}]]um
+    select clear
+    # metal1 jumpers: right ends join k to k+1 for even k, left ends for odd k
+    if {$k + 1 < $n} {
+      set xj [expr {$k % 2 ? $xl : $xr}]
+      rect metal1 [expr {$xj - 0.145}] [expr {$yc - 0.23}] [expr {$xj + 0.145}] [expr {$yc + $rpitch + 0.23}]
+    }
+    # the generator's terminal metal2 is under the area rule (M2.d)
+    foreach xt [list $xl $xr] {
+      rect metal2 [expr {$xt - 0.25}] [expr {$yc - 0.18}] [expr {$xt + 0.25}] [expr {$yc + 0.18}]
+    }
+  }
+  stub $xl $y0 $a c1
+  set yn [expr {$y0 + $rpitch * ($n - 1)}]
+  set xd [expr {$xl - 1.0}]
+  rect metal1 [expr {$xd - 0.15}] [expr {$yn - 0.145}] [expr {$xl + 0.1}] [expr {$yn + 0.145}]
+  via via1 $xd $yn
+  stub $xd $yn $b c1
+  # EXTBlock 0.25 um beyond the poly
+  return [list [expr {$xc - $l / 2.0 - 0.68}] [expr {$y0 - 0.5}] \
+      [expr {$xc + $l / 2.0 + 0.68}] [expr {$yn + 0.5}]]
+}
+lassign [snake_h RISO 12 80.665 vbr vbp [lindex $cb 2] [expr {$cap_y + 1.5}]] x1 y1 x2 y2
+lappend hints [g $x1] [g $y1] [g $x2] [g $y2]
+set rx0 [expr {max($rx0, $x2 + 1.5)}]
+lassign [snake RREF 4 36.545 ns vss] x1 x2 y1 y2
+lappend hints [g $x1] [g $y1] [g $x2] [g $y2]
+
+# ---- Straps between channels, each at the middle of its net's terminals
+
+set strapnets {
+  en    {c2n c2p}
+  enb   {c1 c2n c2p c3}
+  ena   {c1 c2n c2p c3}
+  sx    {c1 c2n c3}
+  ng    {c1 c2n c3}
+  vbr   {c1 c2p c3}
+  vbp   {c1 c2p}
+  vcp1  {c1 c2n c2p c3}
+  vcp   {c1 c2n c2p c3}
+  s1    {c1 c2n c2p c3}
+  s2    {c1 c2n c2p c3}
+  s3    {c1 c2n c2p c3}
+  s4    {c1 c2n c2p c3}
+  s5    {c1 c2n c2p c3}
+  i1o   {c1 c2n c2p c3}
+  o2    {c1 c2n c2p c3}
+  o3    {c1 c2n c2p c3}
+  out4  {c1 c2n c2p c3}
+  out5  {c1 c3}
+}
+# vx between vss shields, each 0.5 um longer at both ends, with vss straps
+# at both ends
+foreach x $span(vx,c2p) {
+  reach vss.2 c2p [expr {$x - 0.5}]
+  reach vss.2 c2p [expr {$x + 0.5}]
+  reach vss.1 c2n [expr {$x - 0.5}]
+  reach vss.1 c2n [expr {$x + 0.5}]
+}
+lassign $span(vss.2,c2p) lo hi
+foreach x [list [expr {$lo + 0.2}] [expr {$hi - 0.2}]] {
+  strap $x {vss c3 vss.1 c2n vss.2 c2p vss c2p}
+  lappend blocked $x
+}
+
+set want {}
+foreach {net cs} $strapnets {
+  set xs {}
+  foreach c $cs {
+    if {[info exists span($net,$c)]} { lappend xs {*}$span($net,$c) }
+  }
+  set x [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+  # I1's output rises beyond the end of vx and its shields, not across them
+  if {$net eq "i1o"} { set x [expr {[lindex $span(vss.2,c2p) 1] + 1.5}] }
+  lappend want [list $net $x $cs]
+}
+
+# straps 0.6 um apart at least, and clear of the drops and vss straps
+set want [lsort -real -index 1 $want]
+set last -1e9
+foreach w $want {
+  lassign $w net sx cs
+  set sx [expr {max($sx, $last + 0.6)}]
+  set moved 1
+  while {$moved} {
+    set moved 0
+    foreach b $blocked {
+      if {abs($sx - $b) < 0.6} { set sx [expr {$b + 0.6}]; set moved 1 }
+    }
+  }
+  set last $sx
+  set pairs {}
+  foreach c $cs { lappend pairs $net $c }
+  strap [g $sx] $pairs
+}
+
+# ---- Taps and supply tracks
+
+proc tapstrip {diff cont x1 x2 y} {
+  rect $diff $x1 $y $x2 [expr {$y + 0.44}]
+  rect metal1 [expr {$x1 + 0.02}] [expr {$y + 0.07}] [expr {$x2 - 0.02}] [expr {$y + 0.37}]
+  rect $cont [expr {$x1 + 0.07}] [expr {$y + 0.14}] [expr {$x2 - 0.07}] [expr {$y + 0.30}]
+}
+
+# n-wells: each island's devices, its tap strip and the via at its left end
+foreach w $wells {
+  lassign $w net x1 x2
+  rect nwell $x1 [expr {$prow_y - 0.3}] $x2 [expr {$ntap_y + 0.84}]
+  tapstrip nsd nsc [expr {$x1 + 0.4}] [expr {$x2 - 0.4}] $ntap_y
+  set xv [expr {$x1 + 0.8}]
+  via via1 $xv [expr {$ntap_y + 0.22}]
+  stub $xv [expr {$ntap_y + 0.22}] $net c1
+}
+
+# substrate taps under the NMOS row, vias at least 8 um apart where no NMOS
+# source or drain stub runs within 0.5 um
+set tx2 [expr {$nrow_end + 0.5}]
+tapstrip psd psc 0.4 $tx2 $ptap_y
+set sdx {}
+foreach {name nets} $nmos {
+  foreach k {S D} { foreach xy $term($name,$k) { lappend sdx [lindex $xy 0] } }
+}
+set lastv -1e9
+for {set xv 0.8} {$xv < $tx2 - 0.4} {set xv [expr {$xv + 0.1}]} {
+  if {$xv - $lastv < 8.0} continue
+  set ok 1
+  foreach sx $sdx { if {abs($sx - $xv) < 0.5} { set ok 0; break } }
+  if {!$ok} continue
+  via via1 $xv [expr {$ptap_y + 0.22}]
+  stub $xv [expr {$ptap_y + 0.22}] vss c3
+  set lastv $xv
+}
+
+# ---- Metal3 tracks
+
+foreach c {c1 c2p c2n c3} {
+  foreach row [dict get $tracks $c] {
+    set ends {}
+    foreach n $row {
+      if {[info exists span($n,$c)]} { lappend ends [concat $span($n,$c) $n] }
+    }
+    set ends [lsort -real -index 0 $ends]
+    for {set i 1} {$i < [llength $ends]} {incr i} {
+      if {[lindex $ends $i 0] - [lindex $ends [expr {$i - 1}] 1] < 0.8} {
+        error "row $row in $c: [lindex $ends [expr {$i - 1}] 2] runs into [lindex $ends $i 2]"
+      }
+    }
+  }
+}
+foreach key [array names span] {
+  lassign [split $key ,] net chan
+  lassign $span($key) a b
+  if {$b - $a < 0.6} { set b [expr {$a + 0.6}] }
+  set y [track_y $net $chan]
+  rect metal3 [expr {$a - 0.15}] [expr {$y - 0.1}] [expr {$b + 0.15}] [expr {$y + 0.1}]
+}
+
+# ---- Ports on metal3, at the left end of their tracks
+
+foreach {net chan use class} {
+  vdda c1 power inout  vss c3 ground inout  en c2n signal input
+  vx c2p signal input  i1o c3 signal output  out4 c3 signal output
+  out5 c3 signal output
+} {
+  set a [lindex $span($net,$chan) 0]
+  set y [track_y $net $chan]
+  box values [g [expr {$a - 0.15}]]um [g [expr {$y - 0.1}]]um [g [expr {$a + 0.15}]]um [g [expr {$y + 0.1}]]um
+  label $net c metal3
+  select area label
+  port make
+  port use $use
+  port class $class
+  select clear
+}
+
+# ---- Checks and output
+
+property MASKHINTS_EXTBLOCK [join $hints " "]
+select top cell
+puts "chain: bbox [box values]"
+drc on
+drc check
+drc catchup
+set errs [drc list count total]
+puts "chain: magic drc errors $errs"
+if {$errs > 0} {
+  foreach {why boxes} [drc listall why] {
+    puts "  drc: $why ([llength $boxes]) [lrange $boxes 0 2]"
+  }
+}
+gds write $cell.gds
+quit -noprompt

@@ -13,37 +13,52 @@ production through two pins and held by the sensor hub.
 The sensor's excitation plate is driven by `excdrv`; its other plate is the sense node V_X,
 which carries the parasitic C_P, the two capacitor arrays, the test unit and the first stage of
 the amplifier chain. During reset the switch `azsw` closes I1 around itself, so V_X settles to
-I1's trip point and the chain's offset is stored on the input capacitance.
+I1's trip point and the chain's offset is stored on the input capacitance. Every plate driver
+(the excitation, the fine and coarse bits, the pedestal and the test unit) runs from the
+reference rail `vref`, which sets the charge of both the sensor and the DAC; the chain, the
+switch and the latch run from `vdda`, and the logic and its buffers from `vddd`. A logic signal
+is buffered again on the rail of the block it drives.
 
 ```
                 R_s (bench)
   exc  o------/\/\----||----------+---- sense (V_X) ---------------------+
    ^                 C_S          |                                      |
    |                            C_P (0-16 pF)         +------+   i1o   +-+---------------------+
- [excdrv]                         |                   | azsw |---------| chain: I1 -> I2 .. I5 |
+ [excdrv] (vref)                  |                   | azsw |---------| chain: I1 -> I2 .. I5 |
    ^                              |                   +------+         +-----------+-----------+
-   |        +--------------+------+-------+------------+                  out4, out5|
+   |        +--------------+------+-------+------------+                  out4, out5| (vdda)
    |        |              |              |            |                            v
    |  [cdac_coarse]   [cdac_fine]    [test unit]   [pedestal]                  [latch] StrongARM
    |   15 ccoarse_unit  6-bit, 16 fF   ccoarse_unit  1/2 unit                        | cmp
    |   bits 8/4/2/1     units          (62 units)    in cdac_fine                    v
-   +---------- az exc test ped bc[3:0] bf[5:0] lclk  <---------------------  [paucap_ctrl]
-               (each through a transistor buffer)                         SystemVerilog:
-                                                                          reset, 10 SAR trials,
+   |   (drivers on vref)                                                      [paucap_ctrl] (vddd)
+   +---------- az exc test ped bc[3:0] bf[5:0] lclk  <---------------------  SystemVerilog:
+               (each through a transistor buffer)                         reset, 10 SAR trials,
                                                                           modes, trim arithmetic
 ```
 
-| Block | File | Kind |
-|---|---|---|
-| `excdrv` sensor excitation driver | `xschem/excdrv.sch` | leaf schematic |
-| `azsw` auto-zero NMOS T-switch with V_M replica | `xschem/azsw.sch` | leaf schematic |
-| `chain` five cascode inverter stages with bias | `xschem/chain.sch` | leaf schematic |
-| `latch` StrongARM comparator with SR output | `xschem/latch.sch` | leaf schematic |
-| `cdac_fine` 6-bit array, pedestal, dummies, drivers | `xschem/cdac_fine.sch` | leaf schematic |
-| `ccoarse_unit` 62 units with driver | `xschem/ccoarse_unit.sch` | leaf schematic |
-| `cdac_coarse` 15 coarse units, bits 8/4/2/1 | `spice/cdac_coarse.spice` | SPICE |
-| `paucap` analog top, logic buffers, decoupling | `spice/paucap.spice` | SPICE |
-| `paucap_ctrl` conversion logic | `rtl/paucap_ctrl.sv` | SystemVerilog |
+The blocks and their views are listed below. The drawn cells are simulated from their
+extraction in every converter bench; the others from their schematics.
+
+| Block | Schematic or netlist | Layout | Kind |
+|---|---|---|---|
+| `excdrv` sensor excitation driver | `xschem/excdrv.sch` | - | leaf schematic |
+| `azsw` auto-zero NMOS T-switch with V_M replica | `xschem/azsw.sch` | - | leaf schematic |
+| `chain` five cascode inverter stages with bias | `xschem/chain.sch` | CHAIN_LAYOUT | leaf |
+| `latch` StrongARM comparator with SR output | `xschem/latch.sch` | `layout/latch.tcl` | drawn leaf |
+| `cdac_fine` 6-bit array, pedestal, dummies, drivers | `xschem/cdac_fine.sch` | `layout/cdac_fine.tcl` | drawn leaf |
+| `ccoarse_unit` 62 units with driver | `xschem/ccoarse_unit.sch` | `layout/ccoarse_unit.tcl` | drawn leaf |
+| `cdac_coarse` 15 coarse units, bits 8/4/2/1 | `spice/cdac_coarse.spice` | - | SPICE |
+| `paucap` analog top, logic buffers, decoupling | `spice/paucap.spice` | - | SPICE |
+| `paucap_ctrl` conversion logic | `rtl/paucap_ctrl.sv` | - | SystemVerilog |
+
+A conversion runs as follows. The switch opens half a clock before the excitation falls and the
+coarse MSB trial is set; ten trials follow, the first settling a whole clock and the others half a
+clock before the latch fires. At the clock edge that updates `code`, the excitation, pedestal and
+test plates return to vref. The DAC plates then fall in three groups half a clock apart (coarse
+bit 3; bits 2 and 1; bit 0 and the fine bits), because the sensor's series resistance delays its
+charge and one edge of the whole DAC would take V_X below ground, and the switch closes half a
+clock after the last group. Between back-to-back conversions the switch is closed for 2.5 clocks.
 
 ## 2. Results
 

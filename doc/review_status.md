@@ -1,25 +1,36 @@
 # Paucap review status
 
-The design review of the plan is recorded in the design review document (Paucap design review,
-section 2). The table below gives, for each finding, the bench, test or run that covers it and its
-status in the present design. Figures are from the sign-off run named in the project overview (Paucap, section 2),
-on schematics. Block figures are from the block benches named, each run at typ, slow and fast
-with `tools/ngrun CORNER benches/NAME.sp` on the schematics of commit 584c61a, which the block
-benches' last runs used unchanged. The 49 s conversion time is from `signoff sim
-signoff/paucap.toml convert --corner typ_1p20V_27C` on the same commit.
+The design review is recorded in the design review document (Paucap design review, section 2).
+The table below gives, for each finding, the bench, test or run that covers it and its status in
+the present design. Row figures are from the sign-off run named in the project overview (Paucap,
+section 2). Block figures are from the block benches named, each run at typ, slow and fast with
+`tools/ngrun CORNER benches/NAME.sp` on the schematics of commit c7c9c58; the crossing figures are
+in the crossing table (Paucap corner crossings).
 
 | Id | Finding | Covered by | Status |
 |---|---|---|---|
-| R1 | mixed extraction of the coarse units | `ratio`, `codes` | met on schematics: every coarse unit, the test unit included, is a `ccoarse_unit`; ratio 62.00000 to 62.00007, weight error 0 at every corner. The extracted half waits for the core layout (`core_layout` in `signoff/pending`) |
-| R2 | several analyses with the Icarus logic in one process | `codes`, `temp_shift`, `vdd_shift`, `ratio`; `tests/cases/cosim_second_analysis.sp` | handled: a second transient or a second logic instance is refused by the simulator (the case above), so each condition is its own process on one netlist and seed; `codes` checks that the fine unit read in each process of a sample is identical, and it was in all five samples |
-| R3 | 15 pF above full scale at the fast corner | `codes` (`in_range_error_lsb`), rows `codes_in_range`, `codes_in_range_mismatch` | listed: `codes_corners` misses by 43.4 LSB at fast from the 15 pF point alone (`signoff/pending`); the other points are within 0.91 LSB there |
+| R1 | mixed extraction of the coarse units | `ratio`, `codes` | met: every coarse unit, the test unit included, is an instance of the drawn `ccoarse_unit`, and both arrays are built from one drawn unit cell and simulated from their extraction; ratio 61.995 at every corner, weight error 0 |
+| R2 | several analyses with the Icarus logic in one process | `codes`, `temp_shift`, `vdd_shift`, `ratio`; `tests/cases/cosim_second_analysis.sp` | handled: each condition is its own process on one netlist and seed; `codes` measures the fine unit by charge in two of its processes and stops if they differ by more than 100 ppm |
+| R3 | 15 pF above full scale at the fast corner | `codes` (`in_range_error_lsb`), rows `codes_in_range`, `codes_in_range_mismatch` | listed: `codes_corners` misses at fast from the 15 pF point alone (`signoff/pending`, three attempt records); the other points are in range and within 2 LSB there |
 | R4 | INL against the mean unit reads gain error | `model` | not built yet (`signoff/pending`) |
-| R5 | start-up figure undefined | `powerup` | met: 0.45 LSB worst; rst_n released 1 us after the supplies settle, no initial conditions, the first conversion after release scored |
-| R6 | auto-zero switch at mid-rail | `az_loop`, `cp_shift`, `temp_shift`; switch benches `azsw_reset`, `azsw_leak` | met: phase margin 90.2 deg worst; reset tau 366 ns at slow with 52 pF; injection 0.61 fC worst; leakage 0.244 nA at fast |
-| R7 | residual offset and the weight reading | `ratio`, `codes` | zero-input code 0 and weight 62 at every corner; `codes_typ` 0.573 LSB. The residual eps itself is not measured to 0.2 LSB |
-| R8 | V_X window top and a PMOS switch | `cp_shift`, `convert`; NMOS-only switch | switch NMOS-only; I1's trip point sits below the 0.4-0.5 vdda window at typ and fast (`chain_trip_point` in `signoff/pending`), which lowers the top of the V_X window |
-| R9 | decision window overspent | `codes`, `cp_shift`, chain bench `chain_resolve` | partly: the largest fine bit settles in 6.2 ns and a coarse unit in 6.3 ns at slow (`dac_settle`); the chain resolves 0.1 LSB from the opposite rail at 52 pF in 414-554 ns against 400 ns (`chain_resolve` in `signoff/pending`); every locked conversion row is met |
-| R10 | run budget | simulation-time table of the project overview (Paucap, section 4) | met: one conversion takes 49 s alone on one core at typ (`convert`), 55 to 68 s with eight runs sharing eight cores; the whole sign-off took 700 s on eight cores |
+| R5 | start-up figure undefined | `powerup` | met: rst_n released 1 us after the supplies settle, no initial conditions, the first conversion after release scored |
+| R6 | auto-zero switch at mid-rail | `az_loop`, `cp_shift`, `temp_shift`; switch benches `azsw_reset`, `azsw_leak` | partly: phase margin at least 88.7 deg; leakage 0.244 nA at fast; injection at most 0.68 fC; the reset time constant at 52 pF is 478 / 599 / 427 ns against 400 ns (`azsw_reset` in `signoff/pending`), set mostly by I1's transconductance |
+| R7 | residual offset and the weight reading | `ratio`, `codes` | zero-input code 0 and weight 62 at every corner. The residual eps itself is not measured to 0.2 LSB |
+| R8 | V_X window top and a PMOS switch | `cp_shift`, `convert`; NMOS-only switch | switch NMOS-only; the window is now the floor of F1 |
+| R9 | decision window overspent | `codes`, `cp_shift`, chain bench `chain_resolve` | partly: the largest fine bit and a coarse unit settle in under 8 ns at every corner (`dac_fine_settle`, `dac_coarse_settle`); the chain resolves 0.1 LSB from the opposite rail at 52 pF in 532 ns at typ and 255 ns at fast, and not within the bench at slow (`chain_resolve` in `signoff/pending`); every conversion row is met at the three corners |
+| R10 | run budget | simulation-time table of the project overview (Paucap, section 4) | met: see that table |
 | S1 | one noisy trim reading mistrims the weight | `model` with noise | not built yet (`signoff/pending`): the rule, each trim reading the median of 15 conversions, is part of the model's description |
-| S2 | start and mode handshake undefined | `handshake` bench, row `logic_handshake` | fixed: start is sampled in idle and in the reset after rst_n, where it is remembered; mode is latched with it; start is ignored during a conversion; only rst_n aborts; 0 failures |
-| S3 | the 15 pF miss hides mismatch at the fast corner | row `codes_in_range_mismatch` | fixed: the row holds `in_range_error_lsb` over five seeds (0.847 LSB worst). The sign-off draws mismatch samples at the typical corner only, where 15 pF is in range, so `codes_mismatch` is met (0.847 LSB) and has no miss to list |
+| S2 | start and mode handshake undefined | `handshake` bench, row `logic_handshake` | fixed: 0 failures |
+| S3 | the 15 pF miss hides mismatch at the fast corner | row `codes_in_range_mismatch` | fixed: the row holds `in_range_error_lsb` over five seeds |
+| E1 | the chain's stages were not inverters | `chain_ac`, `chain_resolve`, `chain_noise`; `codes`, `cp_shift` | partly: every stage is a cascode inverter with both input devices driven and a current-set trip point; A0 366 / 776 / 92.8, gm 106 / 87.5 / 114 uS, I1's first pole 179 / 278 / 61 ns and noise 0.29 / 0.27 / 0.39 LSB (typ / slow / fast) miss their budgets after three recorded attempts each (`signoff/pending`, `signoff/attempts/chain_*`); every conversion row is met |
+| E2 | gate area on V_X leaked | row `cp_shift_edges`; `chain_leak`; `temp_shift` | fixed: only I1's input pair is on V_X, 131 pA at 0.9 V at fast (0.099 LSB over a conversion); `cp_shift_edges` reads 0 LSB at the three corners |
+| E3 | vdda was the charge reference | row `supply_step`; the datasheet's ripple limit | fixed: a `vref` pin for every plate driver with 9.4 pF of MIM on it; the trip point moves by 0.034 / 0.084 / 0.029 of a vdda step (`chain_vdda_step`); see `supply_step` in the results |
+| E4 | en from vddd drove PMOS on vdda | crossing runs `vdda_high`, `vdda_low`; `chain_idd` | fixed: `en` and `az` are buffered again on vdda inside the chain and the switch; the chain's current is unchanged with `en` from a 1.08 V rail |
+| E5 | energy window missed the largest draw | `energy` | fixed: one whole 16-clock period from 14.6 to 30.6 us, from vdda, vref and vddd |
+| E6 | DAC plates fell before exc rose | row `sense_window` | fixed at the return: exc, ped and test return first and the DAC plates fall in three groups; the lowest V_X is now in the first coarse trials, and `sense_window` misses at fast by the trip point (F1, `signoff/pending`) |
+| E7 | the fine unit was summed by instance path | `convert`, `codes`, `powerup` | fixed: the fine unit is measured by charge on the converter's own array in the conversion run (`benches/unit.inc`, tests in `tests/test_unit.py`) |
+| E8 | resolution at ss, 1.08 V, 125 C | row `chain_resolve_slow_hot` | listed: 821 ns against 400 ns (`signoff/pending`) |
+| F1 | trip-point window against the step rule | `chain_ac`, `chain_vdda_step` | partly: the step rule holds; V_M1 is 0.470 / 0.559 / 0.375 V, so the 0.48 V floor is missed at fast (`chain_trip_point` in `signoff/pending`) |
+| F2 | sense window on the wrong conversion | row `sense_window` | the row runs at C_S = 14 pF, C_P = 0 |
+| F3 | supply step as a difference of codes | row `supply_step` | the bench reads the last residue from I1's output, in LSB (`benches/residue.inc`, tests in `tests/test_residue.py`) |
+| F4 | 400 ns does not follow from 80 ns | `chain_resolve` | the budget is I1's measured time constant, 48 ns; missed (E1) |
