@@ -2,16 +2,16 @@
 # test_readout.py : tests of the conversion decks' readout lines
 # ============================================================================
 import re
-import subprocess
 import sys
-import tempfile
 import unittest
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests"))
 
 import conversion as conv  # noqa: E402
+import deckrun  # noqa: E402
 
 def bits(code):
     return [(code >> bit) & 1 for bit in range(10)]
@@ -38,13 +38,7 @@ def deck(first, second, tread, names=None):
 
 
 def run(text):
-    with tempfile.TemporaryDirectory() as folder:
-        path = Path(folder) / "readout.sp"
-        path.write_text(text)
-        done = subprocess.run([str(ROOT / "tools" / "ngrun"), "typ", str(path), str(Path(folder) / "run")],
-                              capture_output=True, text=True)
-        log = (Path(folder) / "run" / "run.log").read_text() if (Path(folder) / "run" / "run.log").exists() else ""
-    return done.returncode, log
+    return deckrun.run(text, "readout")
 
 
 class Readout(unittest.TestCase):

@@ -2,16 +2,16 @@
 # test_residue.py : tests of the last-decision reading (residue.inc)
 # ============================================================================
 import re
-import subprocess
 import sys
-import tempfile
 import unittest
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests"))
 
 import conversion as conv  # noqa: E402
+import deckrun  # noqa: E402
 
 LAST = 20e-6
 
@@ -32,14 +32,7 @@ def deck(code, reset, trial8, trial9, probe="i1o"):
 
 
 def run(text):
-    with tempfile.TemporaryDirectory() as folder:
-        path = Path(folder) / "residue.sp"
-        path.write_text(text)
-        done = subprocess.run([str(ROOT / "tools" / "ngrun"), "typ", str(path), str(Path(folder) / "run")],
-                              capture_output=True, text=True)
-        log_path = Path(folder) / "run" / "run.log"
-        log = log_path.read_text() if log_path.exists() else ""
-    return done.returncode, log
+    return deckrun.run(text, "residue")
 
 
 class Reading(unittest.TestCase):

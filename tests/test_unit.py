@@ -2,16 +2,16 @@
 # test_unit.py : tests of the fine unit by charge (unit.inc)
 # ============================================================================
 import re
-import subprocess
 import sys
-import tempfile
 import unittest
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests"))
 
 import conversion as conv  # noqa: E402
+import deckrun  # noqa: E402
 
 END = 10e-6          # last clock edge of the held conversion
 FULL = 993           # code of a conversion that keeps every trial
@@ -38,14 +38,7 @@ def deck(unit_ff=16.0, vref=1.2, code=FULL, late_bit=None, sign=1, names=("qhold
 
 
 def run(text):
-    with tempfile.TemporaryDirectory() as folder:
-        path = Path(folder) / "unit.sp"
-        path.write_text(text)
-        done = subprocess.run([str(ROOT / "tools" / "ngrun"), "typ", str(path), str(Path(folder) / "run")],
-                              capture_output=True, text=True)
-        log_path = Path(folder) / "run" / "run.log"
-        log = log_path.read_text() if log_path.exists() else ""
-    return done.returncode, log
+    return deckrun.run(text, "unit")
 
 
 class UnitByCharge(unittest.TestCase):

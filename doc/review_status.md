@@ -34,3 +34,5 @@ in the crossing table (Paucap corner crossings).
 | F2 | sense window on the wrong conversion | row `sense_window` | the row runs at C_S = 14 pF, C_P = 0 |
 | F3 | supply step as a difference of codes | row `supply_step` | the bench reads the last residue from I1's output, in LSB (`benches/residue.inc`, tests in `tests/test_residue.py`) |
 | F4 | 400 ns does not follow from 80 ns | `chain_resolve` | the budget is I1's measured time constant, 48 ns; missed (E1) |
+
+The corner crossings of the specification's ranges (slow and hot, fast at low supply, fast and cold, slow at high supply, transistors against passives, and split supplies) were run once outside the sign-off, with each block's shortest bench and one conversion (Paucap corner crossings, made by `make crossings` on commit c60078b). The converter converts the 8 pF sensor within 0.64 LSB at every crossing. No block stops working there. The misses are the chain budgets already listed (A0 about 93 and V_M1 0.36-0.37 V at the fast crossings; I1's first pole up to 304 ns at slow and high supply) and the latch at slow with a 0.7 V common mode (137 ns with passives at bcs), which lies above the chain's output range.
