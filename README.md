@@ -1,8 +1,9 @@
 # Paucap
 
 Paucap is a 10-bit capacitance-to-digital converter hard macro for IHP SG13G2. It reads an
-off-chip capacitive pressure or humidity sensor of up to 993 fine units (15.9 pF at the 16 fF
-typical unit) by successive approximation in the capacitance domain, and its code is meant to
+off-chip capacitive pressure or humidity sensor of up to 993 fine units (16.4 pF at the
+typical unit of 16.5 fF, a 16 fF MIM cell with its drawn wiring, and 14.8 pF at the fast
+corner) by successive approximation in the capacitance domain, and its code is meant to
 move by no more than 1 LSB while the pad and cable parasitic on the sense pin swings from 0 to
 16 pF. It runs from 1.08 to 1.32 V and from -40 to 125 C with a 1 MHz clock, 16 clocks per
 conversion. The gain is a ratio to the on-chip MIM unit; weight and offset are trimmed in
@@ -44,7 +45,7 @@ extraction in every converter bench; the others from their schematics.
 |---|---|---|---|
 | `excdrv` sensor excitation driver | `xschem/excdrv.sch` | - | leaf schematic |
 | `azsw` auto-zero NMOS T-switch with V_M replica | `xschem/azsw.sch` | - | leaf schematic |
-| `chain` five cascode inverter stages with bias | `xschem/chain.sch` | CHAIN_LAYOUT | leaf |
+| `chain` five cascode inverter stages with bias | `xschem/chain.sch` | `layout/chain.tcl` | drawn leaf |
 | `latch` StrongARM comparator with SR output | `xschem/latch.sch` | `layout/latch.tcl` | drawn leaf |
 | `cdac_fine` 6-bit array, pedestal, dummies, drivers | `xschem/cdac_fine.sch` | `layout/cdac_fine.tcl` | drawn leaf |
 | `ccoarse_unit` 62 units with driver | `xschem/ccoarse_unit.sch` | `layout/ccoarse_unit.tcl` | drawn leaf |
@@ -62,29 +63,41 @@ clock after the last group. Between back-to-back conversions the switch is close
 
 ## 2. Results
 
-The table below is signoff's `spec/table.md` from `bash .ci/run` (which runs `signoff run
-signoff/paucap.toml` whole) in a clean clone of commit 584c61a. Every figure is from the
-schematic netlists: no block is drawn yet, so rows that name an extracted core are judged on
-schematics for now. The verdict of that run is SIGNOFF OPEN: every failing item is on the pending
-list. The one row missed, `codes_corners`, fails at the fast corner by its 15 pF point alone,
-which lies above that corner's full scale of 14.35 pF (the cap bcs corner scales only the MIM
-area term); the other four points are within 0.91 LSB there, as `codes_in_range` shows, and the
-range is stated as 993 fine units. Rows of the model, the model's agreement and the logic's flow
-are not built yet.
+The table below is signoff's `spec/table.md` from `bash .ci/run` in a clean clone of commit
+c60078b (with an empty HOME), which runs `signoff run` on every configuration in `signoff/`. The
+four cells of the core (`chain`, `latch`, `cdac_fine`, `ccoarse_unit`) are drawn and every
+converter bench simulates them from their C-only extraction, so `cp_shift`, `ratio`, `weight`
+and every other converter row are judged on the extracted core. `excdrv`, `azsw`, the buffers
+and the decoupling lie outside the core and stay schematic, which is why the sign-off still
+writes "on the schematic". The verdict of the converter's configuration is SIGNOFF OPEN: every
+failing item is on the pending list. Each drawn cell's own configuration ends in SIGNOFF PASS
+(zero KLayout DRC errors, LVS matched, its row met at the three corners), and both planted
+faults are caught.
+
+Three rows are missed and listed with their figures. `codes_corners` fails at fast by its 15 pF
+point alone, which lies above that corner's full scale of 14.84 pF (993 units of the 14.94 fF
+extracted unit, since the kit's bcs corner lowers only the MIM area term); the other four points
+are within 1.06 LSB there (`codes_in_range`), and the three attempt records are in
+`signoff/attempts/`. `sense_window` misses at fast because I1's trip point is 0.375 V there, and
+`chain_resolve_slow_hot` because I1's first pole is too slow; both follow from the chain budgets
+listed in `signoff/pending`. The supply-step figure for vref, printed for the datasheet, is
+1.52 to 1.57 LSB for a 2 mV step at 14 pF over the three corners, against 1.51 to 1.55 LSB from
+(C_S/u + 62.5) dV/vref, so vref must hold within about 0.6 mV over a conversion for 0.5 LSB. Rows of the model, the
+model's agreement and the logic's flow are not built yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| one conversion of an 8 pF bench sensor at C_P = 8 pF, code against C_S over the fine unit | at most 1 | 0.41514 | LSB | typ_1p20V_27C | 0.41514 | 0.41514 | met on the schematic |
-| one conversion of an 8 pF bench sensor at C_P = 8 pF, code against C_S over the fine unit | at most 2 | 0.44881 | LSB | slow_1p08V_m40C | 0.2728 | 0.44881 | met on the schematic |
-| first conversion begun after rst_n is released, 1 us after the supplies, ramped from 0 V, settle; 8 pF sensor at C_P = 8 pF; no initial conditions | at most 2 | 0.44881 | LSB | slow_1p08V_m40C | 0.2728 | 0.44881 | met on the schematic |
-| I1 in its auto-zero loop, worst over the input node's least and largest capacitance | at least 60 | 90.239 | deg | slow_1p08V_m40C | 90.239 | 90.859 | met on the schematic |
+| one conversion of an 8 pF bench sensor at C_P = 8 pF, code against C_S over the fine unit | at most 1 | 0.14856 | LSB | typ_1p20V_27C | 0.14856 | 0.14856 | met on the schematic |
+| one conversion of an 8 pF bench sensor at C_P = 8 pF, code against C_S over the fine unit | at most 2 | 0.50852 | LSB | fast_1p32V_125C | 0.14856 | 0.50852 | met on the schematic |
+| first conversion begun after rst_n is released, 1 us after the supplies, ramped from 0 V, settle; 8 pF sensor at C_P = 8 pF; no initial conditions | at most 2 | 0.51084 | LSB | fast_1p32V_125C | 0.14976 | 0.51084 | met on the schematic |
+| I1 in its auto-zero loop, worst over the input node's least and largest capacitance | at least 60 | 89.849 | deg | slow_1p08V_m40C | 89.849 | 90.815 | met on the schematic |
 | \|code(C_P = 16 pF) - code(C_P = 0)\| at C_S = 8 pF, before trim, extracted core | at most 1 | 0 | LSB | typ_1p20V_27C | 0 | 0 | met on the schematic |
-| worst \|code - C_S / fine unit\| over C_S = 1, 4, 8, 12, 15 pF at C_P = 8 pF, after trim | at most 1 | 0.573 | LSB | typ_1p20V_27C | 0.573 | 0.573 | met on the schematic |
-| worst \|code - C_S / fine unit\| over C_S = 1, 4, 8, 12, 15 pF at C_P = 8 pF, after trim | at most 2 | 43.364 | LSB | fast_1p32V_125C | 0.449 | 43.364 | missed on the schematic |
-| as codes_corners, with fixed-seed mismatch; trim repeated for each seed | at most 2 | 0.847 | LSB | typ_1p20V_27C sample 5 | 0.562 | 0.847 | met on the schematic |
-| \|code(125 C) - code(-40 C)\| at C_S = 8 pF, C_P = 8 pF, after trim at 1.2 V and 27 C | at most 1 | 1 | LSB | typ_1p20V_27C | 0 | 1 | met on the schematic |
-| \|code(1.32 V) - code(1.08 V)\| at C_S = 8 pF, C_P = 8 pF, after trim at 1.2 V and 27 C | at most 1 | 1 | LSB | slow_1p08V_m40C | 0 | 1 | met on the schematic |
-| extracted coarse unit over the mean fine unit (fine full scale / 63), from the netlists that the converter benches simulate | at least 61.95, at most 62.05 | 62 |  | fast_1p32V_125C | 62 | 62 | met on the schematic |
+| worst \|code - C_S / fine unit\| over C_S = 1, 4, 8, 12, 15 pF at C_P = 8 pF, after trim | at most 1 | 0.425 | LSB | typ_1p20V_27C | 0.425 | 0.425 | met on the schematic |
+| worst \|code - C_S / fine unit\| over C_S = 1, 4, 8, 12, 15 pF at C_P = 8 pF, after trim | at most 2 | 11.084 | LSB | fast_1p32V_125C | 0.425 | 11.084 | missed on the schematic |
+| as codes_corners, with fixed-seed mismatch; trim repeated for each seed | at most 2 | 1.285 | LSB | typ_1p20V_27C sample 2 | 0.358 | 1.285 | met on the schematic |
+| \|code(125 C) - code(-40 C)\| at C_S = 8 pF, C_P = 8 pF, after trim at 1.2 V and 27 C | at most 1 | 1 | LSB | fast_1p32V_125C | 0 | 1 | met on the schematic |
+| \|code(1.32 V) - code(1.08 V)\| at C_S = 8 pF, C_P = 8 pF, after trim at 1.2 V and 27 C | at most 1 | 0 | LSB | typ_1p20V_27C | 0 | 0 | met on the schematic |
+| extracted coarse unit over the mean fine unit (fine full scale / 63), from the netlists that the converter benches simulate | at least 61.95, at most 62.05 | 61.995 |  | fast_1p32V_125C | 61.995 | 61.995 | met on the schematic |
 | measured weight (test-mode code minus zero-input code) minus the ratio rounded | at least 0, at most 0 | 0 |  | typ_1p20V_27C | 0 | 0 | met on the schematic |
 | model after trim, extracted unit values; against the end-point line of the trimmed code, over codes 0 to 993 | at most 1 |  | LSB |  |  |  | not measured |
 | model after trim, extracted unit values; against the end-point line of the trimmed code, over codes 0 to 993 | at most 0.5 |  | LSB |  |  |  | not measured |
@@ -92,20 +105,44 @@ are not built yet.
 | as inl, with the kit's capacitor mismatch | at most 1 |  | LSB |  |  |  | not measured |
 | as dnl, with the kit's capacitor mismatch | at most 0.5 |  | LSB |  |  |  | not measured |
 | as missing_codes, with the kit's capacitor mismatch | at most 0 |  |  |  |  |  | not measured |
-| all supplies over one whole conversion at C_S = 15 pF, C_P = 16 pF | at most 2.2 | 0.44406 | nJ | typ_1p20V_27C | 0.44406 | 0.44406 | met on the schematic |
+| all supplies over one whole conversion at C_S = 15 pF, C_P = 16 pF | at most 2.2 | 0.46358 | nJ | typ_1p20V_27C | 0.46358 | 0.46358 | met on the schematic |
 | worst \|model code - transistor code\| at C_S = 1, 4, 8, 12, 15 pF, C_P = 8 pF, after trim | at most 1 |  | LSB |  |  |  | not measured |
 | logic_bench | at most 0 |  |  |  |  |  | not measured |
 | logic_reset | at most 0 |  |  |  |  |  | not measured |
 | flow_route | at most 0 |  |  |  |  |  | not measured |
 | flow_setup | at least 0 |  | ns |  |  |  | not measured |
 | flow_hold | at least 0 |  | ns |  |  |  | not measured |
-| \|code(C_P = 32 pF) - code(C_P = 0)\| at C_S = 8 pF, before trim | at most 1 | 1 | LSB | slow_1p08V_m40C | 0 | 1 | met on the schematic (stretch) |
+| \|code(C_P = 32 pF) - code(C_P = 0)\| at C_S = 8 pF, before trim | at most 1 | 0 | LSB | typ_1p20V_27C | 0 | 0 | met on the schematic (stretch) |
 | as inl | at most 0.5 |  | LSB |  |  |  | not measured (stretch) |
-| worst \|code - C_S / fine unit\| over the points of C_S = 1, 4, 8, 12, 15 pF below that corner's full scale, after trim | at most 2 | 0.909 | LSB | fast_1p32V_125C | 0.449 | 0.909 | met on the schematic |
-| as codes_in_range, with fixed-seed mismatch; trim repeated for each seed | at most 2 | 0.847 | LSB | typ_1p20V_27C sample 5 | 0.562 | 0.847 | met on the schematic |
+| worst \|code - C_S / fine unit\| over the points of C_S = 1, 4, 8, 12, 15 pF below that corner's full scale, after trim | at most 2 | 0.835 | LSB | slow_1p08V_m40C | 0.425 | 0.835 | met on the schematic |
+| lowest V_X over the trials and the return that follows, C_S = 14 pF, C_P = 0; at -0.05 V the switch's junctions took 27 fC in 1 us at fast | at least 0.15 | 0.087612 | V | fast_1p32V_125C | 0.087612 | 0.39536 | missed on the schematic |
+| sensor reading at the last decision, moved by a 2 mV vdda step just after the switch opens, C_S = 14 pF, C_P = 16 pF | at most 0.5 | 0.44447 | LSB | slow_1p08V_m40C | 0.11852 | 0.44447 | met on the schematic |
+| worst \|code(C_P = 16 pF) - code(C_P = 0)\| at C_S = 1 pF and 14 pF, before trim | at most 1 | 1 | LSB | slow_1p08V_m40C | 0 | 1 | met on the schematic |
+| 0.1 LSB at V_X from the opposite rail at 52 pF, through all five stages, at ss, 1.08 V, 125 C | at most 400 |  | ns |  |  |  | not measured |
+| as codes_in_range, with fixed-seed mismatch; trim repeated for each seed | at most 2 | 1.285 | LSB | typ_1p20V_27C sample 2 | 0.358 | 1.285 | met on the schematic |
 | start sampled in idle and during the reset after rst_n, mode latched with it, start ignored during a conversion, only rst_n aborts, code clamps at 0 and 1023 | at most 0 | 0 |  | typ_1p20V_27C | 0 | 0 | met |
 
-## 3. Use
+## 3. Layout
+
+The four cells of the core are drawn by one Magic Tcl script each (`layout/`), built by `make
+layout` into `build/layout/`. Both arrays are built from one 16 fF unit cell on a 4.72 um pitch
+with identical local wiring and a ring of dummies, `cdac_fine` in common centroid; the latch's
+input pair and I1's input pair are interdigitated, and V_X runs on one metal3 track between vss
+shields in the chain. The picture below shows the drawn cells at one scale (`make pictures`, from
+`tools/layout_png.py`; the PNG is generated and committed with its generator).
+
+![Drawn cells of the core](doc/core_layout.png)
+
+The areas below are the sign-off's `CELL.area_um2` figures from the same CI run.
+
+| Cell | Area (um^2) | Configuration |
+|---|---|---|
+| `chain` | 8815.8 | `signoff/chain.toml` |
+| `latch` | 1245.2 | `signoff/latch.toml` |
+| `cdac_fine` | 3002.7 | `signoff/cdac_fine.toml` |
+| `ccoarse_unit` | 2826.6 | `signoff/ccoarse_unit.toml` |
+
+## 4. Use
 
 Two commands cover the work. The first runs one conversion of the 8 pF bench sensor at C_P =
 8 pF at the typical corner and prints its code; the second is the test command that CI runs
@@ -116,62 +153,79 @@ make convert
 make check
 ```
 
-`make check` builds the netlists and the logic from source, runs the project's own tests, runs
-`signoff run signoff/paucap.toml` whole, and prints the open items of `signoff/pending` and the
-run's wall time. The kit must be under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`).
+`make check` builds the netlists, the layouts and the logic from source, runs the project's own
+tests, runs `signoff run` whole on every configuration in `signoff/` (the converter and each
+drawn cell), and prints the open items of `signoff/pending` and the run's wall time. `make
+crossings` runs the block benches and one conversion at the corner crossings and writes the
+crossing table (Paucap corner crossings); it is not part of CI. The kit must be under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`).
 
 Required tools: ngspice 45 with XSPICE and the Icarus co-simulation library (`ivlng`), Icarus
-Verilog 13, xschem, Yosys, Python 3, GNU make, and the sign-off command `signoff`. `signoff` is
+Verilog 13, xschem, Magic 8.3, KLayout, Netgen, Yosys, Python 3, GNU make, and the sign-off
+command `signoff`. `signoff` is
 the project's sign-off: its last line is the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every failing item is on the pending list.
 
-## 4. Simulation time
+## 5. Simulation time
 
 A conversion bench is one ngspice transient on one core: the supplies ramp from 0 V in 1 us,
 rst_n is released at 1.2 us, the 16-clock reset follows, and the first conversion ends at
-28.5 us; later conversions in the same transient take 16 us each.
+28.5 us; later conversions in the same transient take 16 us each. Benches that measure the fine
+unit by charge run one more conversion with the sense pin held.
 
-One conversion of `convert` took 49 s on one core at typ with nothing else running
-(`signoff sim signoff/paucap.toml convert --corner typ_1p20V_27C`, commit 584c61a), against a
-budget of 60 s. The times below are wall times of each run in the sign-off run above, with eight
-runs sharing the eight cores, from the first file of the run to its last write (made by
-`tools/bench_times.py`). The whole sign-off run took 700 s.
+The first conversion (0 to 29.2 us) took 53 s alone on one core at typ on the extracted core,
+against a budget of 60 s (the `convert` deck of `signoff sim signoff/paucap.toml convert
+--corner typ_1p20V_27C` on commit 6e20dc3, cut at 29.2 us and run with ngspice alone); the whole
+`convert` bench, with its held conversion, took 99 s. The times below are wall times of each run
+in the CI run above, from the first file of the run to its last write (made by
+`tools/bench_times.py`). Eight runs shared the eight cores, and the crossing runs (three more
+ngspice processes) ran beside them, so they are longer than on a quiet machine. That CI run took
+1527 s in all, of which the converter's sign-off took 1373 s.
 
 | Bench | Corner or sample | Conversions | Seconds |
 |---|---|---|---|
-| az_loop | fast_1p32V_125C | 0 | 3 |
-| az_loop | slow_1p08V_m40C | 0 | 4 |
+| az_loop | fast_1p32V_125C | 0 | 5 |
+| az_loop | slow_1p08V_m40C | 0 | 8 |
 | az_loop | typ_1p20V_27C | 0 | 4 |
-| codes | fast_1p32V_125C | 7 | 352 |
-| codes | slow_1p08V_m40C | 7 | 352 |
-| codes | typ_1p20V_27C | 7 | 343 |
-| codes | typ_1p20V_27C_sample_1 | 7 | 387 |
-| codes | typ_1p20V_27C_sample_2 | 7 | 351 |
-| codes | typ_1p20V_27C_sample_3 | 7 | 362 |
-| codes | typ_1p20V_27C_sample_4 | 7 | 352 |
-| codes | typ_1p20V_27C_sample_5 | 7 | 366 |
-| convert | fast_1p32V_125C | 1 | 57 |
-| convert | slow_1p08V_m40C | 1 | 68 |
-| convert | typ_1p20V_27C | 1 | 55 |
-| cp_shift | fast_1p32V_125C | 3 | 151 |
-| cp_shift | slow_1p08V_m40C | 3 | 166 |
-| cp_shift | typ_1p20V_27C | 3 | 150 |
-| energy | typ_1p20V_27C | 1 | 59 |
+| chain_resolve | slow_1p08V_m40C_temp_125 | 0 | 368 |
+| codes | fast_1p32V_125C | 9 | 507 |
+| codes | slow_1p08V_m40C | 9 | 605 |
+| codes | typ_1p20V_27C | 9 | 544 |
+| codes | typ_1p20V_27C_sample_1 | 9 | 530 |
+| codes | typ_1p20V_27C_sample_2 | 9 | 523 |
+| codes | typ_1p20V_27C_sample_3 | 9 | 512 |
+| codes | typ_1p20V_27C_sample_4 | 9 | 499 |
+| codes | typ_1p20V_27C_sample_5 | 9 | 499 |
+| convert | fast_1p32V_125C | 2 | 153 |
+| convert | slow_1p08V_m40C | 2 | 207 |
+| convert | typ_1p20V_27C | 2 | 158 |
+| cp_shift | fast_1p32V_125C | 3 | 243 |
+| cp_shift | slow_1p08V_m40C | 3 | 294 |
+| cp_shift | typ_1p20V_27C | 3 | 245 |
+| cp_shift_edges | fast_1p32V_125C | 4 | 192 |
+| cp_shift_edges | slow_1p08V_m40C | 4 | 217 |
+| cp_shift_edges | typ_1p20V_27C | 4 | 213 |
+| energy | typ_1p20V_27C | 1 | 72 |
 | handshake | typ_1p20V_27C | 0 | 0 |
-| powerup | fast_1p32V_125C | 1 | 68 |
-| powerup | slow_1p08V_m40C | 1 | 77 |
-| powerup | typ_1p20V_27C | 1 | 67 |
-| ratio | fast_1p32V_125C | 2 | 88 |
-| ratio | slow_1p08V_m40C | 2 | 93 |
-| ratio | typ_1p20V_27C | 2 | 95 |
-| temp_shift | fast_1p32V_125C | 4 | 202 |
-| temp_shift | slow_1p08V_m40C | 4 | 206 |
-| temp_shift | typ_1p20V_27C | 4 | 206 |
-| vdd_shift | fast_1p32V_125C | 4 | 183 |
-| vdd_shift | slow_1p08V_m40C | 4 | 209 |
-| vdd_shift | typ_1p20V_27C | 4 | 199 |
+| powerup | fast_1p32V_125C | 2 | 164 |
+| powerup | slow_1p08V_m40C | 2 | 208 |
+| powerup | typ_1p20V_27C | 2 | 182 |
+| ratio | fast_1p32V_125C | 2 | 74 |
+| ratio | slow_1p08V_m40C | 2 | 87 |
+| ratio | typ_1p20V_27C | 2 | 88 |
+| sense_window | fast_1p32V_125C | 1 | 61 |
+| sense_window | slow_1p08V_m40C | 1 | 81 |
+| sense_window | typ_1p20V_27C | 1 | 73 |
+| supply_step | fast_1p32V_125C | 3 | 149 |
+| supply_step | slow_1p08V_m40C | 3 | 176 |
+| supply_step | typ_1p20V_27C | 3 | 167 |
+| temp_shift | fast_1p32V_125C | 4 | 194 |
+| temp_shift | slow_1p08V_m40C | 4 | 202 |
+| temp_shift | typ_1p20V_27C | 4 | 190 |
+| vdd_shift | fast_1p32V_125C | 4 | 197 |
+| vdd_shift | slow_1p08V_m40C | 4 | 239 |
+| vdd_shift | typ_1p20V_27C | 4 | 189 |
 
-## 5. Layout of the repository
+## 6. Layout of the repository
 
 | Folder | Contents |
 |---|---|
@@ -180,8 +234,9 @@ runs sharing the eight cores, from the first file of the run to its last write (
 | `rtl/` | conversion logic and its d_cosim wrapper |
 | `benches/` | ngspice decks, command benches and their shared fixture |
 | `tb/` | SystemVerilog benches |
-| `signoff/` | sign-off configuration, the locked limits' copy, open items |
+| `layout/` | Magic Tcl scripts of the drawn cells |
+| `signoff/` | sign-off configurations, the locked limits' copy, open items, attempt records |
 | `tests/` | the project's own tests; `tests/cases/` holds inputs written here |
-| `doc/`, `docs/` | design review, review status |
+| `doc/` | design review, review status, corner crossings, layout picture |
 | `notes/` | design failures met, with cause and fix |
-| `tools/` | running one deck at one corner while designing |
+| `tools/` | one deck at one corner, the crossing runs, run times, the layout picture |
