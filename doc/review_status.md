@@ -14,7 +14,7 @@ in the crossing table (Paucap corner crossings).
 | R3 | 15 pF above full scale at the fast corner | `codes` (`in_range_error_lsb`), rows `codes_in_range`, `codes_in_range_mismatch` | listed: `codes_corners` misses at fast from the 15 pF point alone (`signoff/pending`, three attempt records); the other points are in range and within 2 LSB there |
 | R4 | INL against the mean unit reads gain error | `model` | not built yet (`signoff/pending`) |
 | R5 | start-up figure undefined | `powerup` | met: rst_n released 1 us after the supplies settle, no initial conditions, the first conversion after release scored |
-| R6 | auto-zero switch at mid-rail | `az_loop`, `cp_shift`, `temp_shift`; switch benches `azsw_reset`, `azsw_leak` | partly: phase margin at least 88.7 deg; leakage 0.244 nA at fast; injection at most 0.68 fC; the reset time constant at 52 pF is 478 / 599 / 427 ns against 400 ns (`azsw_reset` in `signoff/pending`), set mostly by I1's transconductance |
+| R6 | auto-zero switch at mid-rail | `az_loop`, `cp_shift`, `temp_shift`; switch benches `azsw_reset`, `azsw_leak` | partly: phase margin at least 89.8 deg on the extracted chain; leakage 0.244 nA at fast; injection at most 0.68 fC; the reset time constant at 52 pF is 478 / 599 / 427 ns against 400 ns (`azsw_reset` in `signoff/pending`), set mostly by I1's transconductance |
 | R7 | residual offset and the weight reading | `ratio`, `codes` | zero-input code 0 and weight 62 at every corner. The residual eps itself is not measured to 0.2 LSB |
 | R8 | V_X window top and a PMOS switch | `cp_shift`, `convert`; NMOS-only switch | switch NMOS-only; the window is now the floor of F1 |
 | R9 | decision window overspent | `codes`, `cp_shift`, chain bench `chain_resolve` | partly: the largest fine bit and a coarse unit settle in under 8 ns at every corner (`dac_fine_settle`, `dac_coarse_settle`); the chain resolves 0.1 LSB from the opposite rail at 52 pF in 532 ns at typ and 255 ns at fast, and not within the bench at slow (`chain_resolve` in `signoff/pending`); every conversion row is met at the three corners |
@@ -29,7 +29,7 @@ in the crossing table (Paucap corner crossings).
 | E5 | energy window missed the largest draw | `energy` | fixed: one whole 16-clock period from 14.6 to 30.6 us, from vdda, vref and vddd |
 | E6 | DAC plates fell before exc rose | row `sense_window` | fixed at the return: exc, ped and test return first and the DAC plates fall in three groups; the lowest V_X is now in the first coarse trials, and `sense_window` misses at fast by the trip point (F1, `signoff/pending`) |
 | E7 | the fine unit was summed by instance path | `convert`, `codes`, `powerup` | fixed: the fine unit is measured by charge on the converter's own array in the conversion run (`benches/unit.inc`, tests in `tests/test_unit.py`) |
-| E8 | resolution at ss, 1.08 V, 125 C | row `chain_resolve_slow_hot` | listed: 821 ns against 400 ns (`signoff/pending`) |
+| E8 | resolution at ss, 1.08 V, 125 C | row `chain_resolve_slow_hot` | listed: 821 ns on the schematic against 400 ns, and not resolved within the bench on the extracted chain (`signoff/pending`) |
 | F1 | trip-point window against the step rule | `chain_ac`, `chain_vdda_step` | partly: the step rule holds; V_M1 is 0.470 / 0.559 / 0.375 V, so the 0.48 V floor is missed at fast (`chain_trip_point` in `signoff/pending`) |
 | F2 | sense window on the wrong conversion | row `sense_window` | the row runs at C_S = 14 pF, C_P = 0 |
 | F3 | supply step as a difference of codes | row `supply_step` | the bench reads the last residue from I1's output, in LSB (`benches/residue.inc`, tests in `tests/test_residue.py`) |
