@@ -34,6 +34,7 @@ C {lab_pin.sym} -120 -140 0 0 {name=l55 sig_type=std_logic lab=azb}
 C {lab_pin.sym} -80 -110 2 0 {name=l56 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -80 -140 2 0 {name=l57 sig_type=std_logic lab=vss}
 T {az arrives on vddd: azd swings the full vdda} -400 -60 0 0 0.2 0.2 {}
+T {MIP2 / MIN2 twice MIP / MIN: they drive both 2 um switch gates and MRH} -400 -20 0 0 0.2 0.2 {}
 T {onto both switch gates and the replica header} -400 -40 0 0 0.2 0.2 {}
 T {T-switch} 200 -660 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 220 -560 0 0 {name=M1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
