@@ -85,6 +85,8 @@ class Conditions:
             self.netlist = Path(environ["SIGNOFF_NETLIST"])
             self.vdd = float(environ["SIGNOFF_VDD"])
             self.temp = float(environ["SIGNOFF_TEMP"])
+            self.vref = float(environ["SIGNOFF_VREF"])
+            self.vddd = float(environ["SIGNOFF_VDDD"])
         except KeyError as missing:
             raise BenchError(f"{missing} is not set: run this through signoff") from None
 

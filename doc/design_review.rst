@@ -64,7 +64,7 @@ of the documentation (Review status).
        as INL, and 30 codes above 993 read as missing.
      - medium
      - End-point INL and DNL over codes 0 to 993; gain error printed apart.
-     - ``model`` (not built yet)
+     - ``model``
    * - R5
      - The start-up figure could score a conversion begun half-way up the
        supply ramp, and V_X can start far from V_M after power-up.
@@ -110,7 +110,7 @@ of the documentation (Review status).
      - high
      - Each trim reading is the median of 15 conversions in its mode. The
        procedure is to be checked on the model with its noise on.
-     - ``model`` (not built yet)
+     - ``model``
    * - S2
      - The start and mode handshake was undefined: a mode latched when the
        reset began would convert the sensor in place of the zero reading.

@@ -86,9 +86,9 @@ class Conditions(unittest.TestCase):
 
     def test_read(self):
         environ = {"SIGNOFF_DIR": "/tmp/a", "SIGNOFF_HEADER": "/tmp/h", "SIGNOFF_NETLIST": "/tmp/n",
-                   "SIGNOFF_VDD": "1.08", "SIGNOFF_TEMP": "-40"}
+                   "SIGNOFF_VDD": "1.08", "SIGNOFF_TEMP": "-40", "SIGNOFF_VREF": "1.1", "SIGNOFF_VDDD": "1.3"}
         found = conv.Conditions(environ)
-        self.assertEqual((found.vdd, found.temp), (1.08, -40.0))
+        self.assertEqual((found.vdd, found.temp, found.vref, found.vddd), (1.08, -40.0, 1.1, 1.3))
 
 
 class FullCode(unittest.TestCase):
