@@ -1,9 +1,12 @@
 # Final figures of a flow run, one corner at a time, from its odb, SDC and SPEF.
-# usage: openroad -exit -threads 1 flow/report.tcl, with RESULTS set to the run's results folder
+# usage: openroad -exit -threads 1 flow/report.tcl, with RESULTS set to the run's
+# results folder and ACTIVITY to a VCD of the routed netlist (flow/activity.sv)
 set lib $::env(FLOW_HOME)/platforms/ihp-sg13g2/lib
-define_corners slow fast
+# slack at the flow's slow and fast corners; power at the kit's typical Liberty
+define_corners slow fast typ
 read_liberty -corner slow $lib/sg13g2_stdcell_slow_1p08V_125C.lib
 read_liberty -corner fast $lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+read_liberty -corner typ $lib/sg13g2_stdcell_typ_1p20V_25C.lib
 read_db $::env(RESULTS)/6_final.odb
 read_sdc $::env(RESULTS)/6_final.sdc
 read_spef $::env(RESULTS)/6_final.spef
@@ -12,5 +15,6 @@ foreach corner {slow fast} {
     puts "slack $corner $side = [sta::format_time [sta::worst_slack_scene [sta::find_scene $corner] $side] 4]"
   }
 }
-# power at the fast corner (1.32 V, -40 C): the flow has no typical one
-report_power -corner fast
+# power at 1.2 V, 25 C with the switching activity of ten conversions
+read_vcd -scope model_run/ctrl $::env(ACTIVITY)
+report_power -corner typ

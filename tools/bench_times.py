@@ -10,7 +10,9 @@ from pathlib import Path
 
 CONVERSIONS = {"convert": 2, "powerup": 2, "energy": 1, "cp_shift": 3, "cp_shift_edges": 4,
                "sense_window": 1, "supply_step": 3, "codes": 9, "temp_shift": 4, "vdd_shift": 4,
-               "ratio": 2, "az_loop": 0, "chain_resolve": 0, "handshake": 0}
+               "ratio": 2, "az_loop": 0, "chain_resolve": 0, "handshake": 0,
+               # block runs and Icarus conversions of the model; 2 + 5 transistor conversions
+               "model": 0, "agree": 7, "logic": 0, "reset": 0, "flow": 0}
 
 
 def seconds(run):
@@ -18,7 +20,9 @@ def seconds(run):
     if not files:
         raise SystemExit(f"{run} holds no files")
     stamps = [path.stat().st_mtime for path in files]
-    first = min(path.stat().st_mtime for path in files if path.name in ("cells.spice", "header.spice"))
+    # the tool writes the header and cells first; a command with no corner has neither
+    starts = [path.stat().st_mtime for path in files if path.name in ("cells.spice", "header.spice")]
+    first = min(starts or stamps)
     return max(stamps) - first
 
 
