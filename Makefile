@@ -89,7 +89,44 @@ pictures: doc/core_layout.png
 doc/core_layout.png: tools/layout_png.py $(DRAWN:%=build/layout/%.gds)
 	klayout -zz -r tools/layout_png.py -rd cells="$(DRAWN:%=build/layout/%.gds)" -rd png=$@ -rd lyp=$(LYP)
 
+# the production trim on the transistors at every corner and mismatch sample
+# of the sign-off (not in CI; the table is committed with its generator)
+TRIM_SAMPLES = 10
+
+.PHONY: trim
+trim: all
+	python3 tools/trim_table.py $(TRIM_SAMPLES) doc/trim.md
+
 # block benches and one conversion at the corner crossings (not in CI)
 .PHONY: crossings
 crossings: all
 	python3 tools/crossings.py 4
+
+# ============================================================================
+# datasheet: its tables and plots from the last sign-off run
+# ============================================================================
+# Reads the spec folder of the last `signoff run signoff/paucap.toml` and writes
+# doc/electrical.rst and the datasheet's PNGs (generated, committed with their
+# generators). A missing run folder, file or figure stops it. The commit named
+# in the outputs is HEAD unless DATASHEET_COMMIT is given; the tables stop when
+# the run's recorded inputs differ from that commit, unless
+# DATASHEET_FLAGS=--allow-stale, which writes the difference into them.
+VENV             = build/venv
+MATPLOTLIB       = 3.11.2
+DATASHEET_RUN    = build/signoff/paucap/spec
+DATASHEET_COMMIT = $(shell git rev-parse --short HEAD)
+DATASHEET_ARGS   = --run $(DATASHEET_RUN) --commit $(DATASHEET_COMMIT)
+DATASHEET_FLAGS  =
+
+.PHONY: datasheet datasheet-venv
+datasheet-venv: $(VENV)/matplotlib-$(MATPLOTLIB)
+
+$(VENV)/matplotlib-$(MATPLOTLIB):
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet matplotlib==$(MATPLOTLIB)
+	touch $@
+
+datasheet: datasheet-venv
+	@test -n "$(DATASHEET_COMMIT)" || { echo "no commit: git rev-parse failed"; exit 1; }
+	python3 tools/datasheet_tables.py $(DATASHEET_ARGS) $(DATASHEET_FLAGS) --out doc/electrical.rst
+	$(VENV)/bin/python tools/datasheet_plots.py $(DATASHEET_ARGS) --out doc
