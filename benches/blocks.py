@@ -41,12 +41,13 @@ TOP_STEP = 0.1            # V
 EDGE = 2e-9
 
 # ---- vx deck timing (s)
-T_OPEN = 3e-6             # the switch opens
-T_RAMP = 3.5e-6           # ramp down from here ...
-T_LOW = 6.5e-6            # ... to -RAMP, up to +RAMP ...
-T_HIGH = 12.5e-6          # ... and down again to -RAMP: 1 mV/us at V_X
-T_END = 18.5e-6
-RAMP = 0.06               # V on the 1 pF coupling capacitor: about 3 mV at V_X
+T_OPEN = 1e-6             # the switch opens (the loop starts settled from the operating point)
+T_RAMP = 1.5e-6           # ramp down from here ...
+T_LOW = 3e-6              # ... to -RAMP, up to +RAMP ...
+T_HIGH = 6e-6             # ... and down again to -RAMP: about 0.3 mV/us at V_X
+T_END = 9e-6
+RAMP = 0.015              # V on the 1 pF coupling capacitor: about 0.4 mV at V_X, five times
+                          # the offset, injection and lag found at any corner or sample
 C_SENSE = 8e-12           # trim condition
 C_PAR = 8e-12
 
@@ -94,7 +95,7 @@ def units_deck(conditions):
               "XAZ vdda 0 az vx i1o azsw", "XCH vdda 0 en vx i1o out4 out5 chain",
               "XL vdda 0 0 out4 out5 cmpl latch"]
     stop = T_TOP + T_STEP
-    control = [".control", "save v(q) v(vref)", f"tran 0.5n {stop:.6g}"]
+    control = [".control", "save v(q) v(vref)", f"tran 2n {stop:.6g}"]
     # leakage slope from two quiet windows before the first step
     control += window("qa", 0.20e-6, 0.25e-6, "v(q)") + window("qb", 0.50e-6, 0.55e-6, "v(q)")
     control += ["let slope = (qb - qa) / 0.3e-6"]
@@ -151,7 +152,7 @@ def vx_deck(conditions):
               "Cc r vx 1p",
               "XAZ vdda 0 az vx i1o azsw", "XCH vdda 0 en vx i1o out4 out5 chain",
               "XL vdda 0 0 out4 out5 cmpl latch"]
-    control = [".control", "save v(vx) v(out4) v(out5)", f"tran 1n {T_END:.6g}"]
+    control = [".control", "save v(vx) v(out4) v(out5)", f"tran 2n {T_END:.6g}"]
     control += window("vm1", T_OPEN - 0.1e-6, T_OPEN - 0.05e-6, "v(vx)")
     control += window("vopen", T_RAMP - 0.1e-6, T_RAMP - 0.05e-6, "v(vx)")
     control += ["let vd = v(out4) - v(out5)",

@@ -380,9 +380,11 @@ so the switch is closed for 2.5 clocks between conversions. In modes 01 and
 ``code`` is updated at S + 11, the fine bits fall at S + 12.5 and the switch
 closes at S + 13. After ``rst_n`` is released, the first rising edge is edge
 0 and the reset lasts 16 clocks. A ``start`` taken in that time opens the
-switch at 15.5 and updates ``code`` at edge 27. The event times were read
-from the logic's source and checked for modes 00 and 01, back to back, in a
-short Icarus run of the logic alone, which is not kept in the project.
+switch at 15.5 and updates ``code`` at edge 27. The logic bench (row
+``logic_bench``) checks these event times in every mode: the excitation step
+4 clocks after the edge that takes ``start``, ``done`` 15 clocks after it (11
+in modes 01 and 10), the three falling groups and the switch's closing after
+``done``, and the 2.5 clocks of closure between back-to-back conversions.
 
 8. Core layout
 --------------

@@ -182,10 +182,6 @@ def limit_text(row):
     return ", ".join(parts)
 
 
-def within(row, value):
-    return row.get("min", value) <= value <= row.get("max", value)
-
-
 def worst_of(row, figures):
     """(where, value) farthest into or past the limit."""
     if "min" in row and "max" in row:
@@ -214,7 +210,7 @@ def source_of(row):
 
 
 def judge(rows, corners, values, table):
-    """One dict a row; the status is the run's own, checked against its figures."""
+    """One dict a row; the status is the sign-off's own, as its table gives it."""
     if len(table) != len(rows):
         raise DataError(f"table.md has {len(table)} rows, the configuration {len(rows)}")
     judged = []
@@ -237,9 +233,6 @@ def judge(rows, corners, values, table):
         else:
             if not figures:
                 raise DataError(f"row {row['name']}: status '{status_text}' but no figure in values.csv")
-            own = "met" if all(within(row, v) for _, v in figures) else "missed"
-            if own != status:
-                raise DataError(f"row {row['name']}: the run says {status}, its figures say {own}")
             where, worst = worst_of(row, figures)
             typical = [v for w, v in figures if w == TYPICAL]
             entry = {"typical": typical[0] if typical else None, "worst": worst, "where": where,

@@ -51,7 +51,14 @@ extraction in every converter bench; the others from their schematics.
 | `ccoarse_unit` 62 units with driver | `xschem/ccoarse_unit.sch` | `layout/ccoarse_unit.tcl` | drawn leaf |
 | `cdac_coarse` 15 coarse units, bits 8/4/2/1 | `spice/cdac_coarse.spice` | - | SPICE |
 | `paucap` analog top, logic buffers, decoupling | `spice/paucap.spice` | - | SPICE |
-| `paucap_ctrl` conversion logic | `rtl/paucap_ctrl.sv` | - | SystemVerilog |
+| `paucap_ctrl` conversion logic | `rtl/paucap_ctrl.sv` | `flow/` (the kit's stock OpenROAD flow) | SystemVerilog |
+| `paucap_model` real-number model of the analog core | `model/paucap_model.sv` | - | SystemVerilog, parameters from block runs |
+
+The views, each in its own folder: schematics of the leaves (`xschem/`, netlisted by xschem into
+`build/xschem/`), SPICE of the levels above (`spice/`), the extracted core (Magic Tcl in
+`layout/`, built into `build/layout/` and extracted by the sign-off), the real-number model
+(`model/`), the logic (`rtl/`) and its route through the stock OpenROAD flow (`flow/`). The
+datasheet is the Paucap datasheet (`doc/`).
 
 A conversion runs as follows. The switch opens half a clock before the excitation falls and the
 coarse MSB trial is set; ten trials follow, the first settling a whole clock and the others half a
@@ -155,13 +162,19 @@ make check
 
 `make check` builds the netlists, the layouts and the logic from source, runs the project's own
 tests, runs `signoff run` whole on every configuration in `signoff/` (the converter and each
-drawn cell), and prints the open items of `signoff/pending` and the run's wall time. `make
+drawn cell), and prints the open items of `signoff/pending` and the run's wall time. Three more
+targets are not part of CI, and each writes a committed file with its generator: `make
 crossings` runs the block benches and one conversion at the corner crossings and writes the
-crossing table (Paucap corner crossings); it is not part of CI. The kit must be under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`).
+crossing table (Paucap corner crossings); `make trim` runs the production trim on the
+transistors at each process corner and mismatch sample of the sign-off and writes the trim table
+(Paucap production trim); `make datasheet` writes the datasheet's electrical tables and plots
+from the last `signoff run` (it installs matplotlib into `build/venv` from the package
+registry). The kit must be under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`).
 
 Required tools: ngspice 45 with XSPICE and the Icarus co-simulation library (`ivlng`), Icarus
-Verilog 13, xschem, Magic 8.3, KLayout, Netgen, Yosys, Python 3, GNU make, and the sign-off
-command `signoff`. `signoff` is
+Verilog 13, Verilator 5, xschem, Magic 8.3, KLayout, Netgen, Yosys, OpenROAD with the
+OpenROAD-flow-scripts at `$FLOW_HOME` (platform ihp-sg13g2), Python 3, GNU make, patch, and the
+sign-off command `signoff`. `signoff` is
 the project's sign-off: its last line is the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every failing item is on the pending list.
 
@@ -232,11 +245,13 @@ ngspice processes) ran beside them, so they are longer than on a quiet machine. 
 | `xschem/` | leaf schematics |
 | `spice/` | SPICE levels above the leaves |
 | `rtl/` | conversion logic and its d_cosim wrapper |
-| `benches/` | ngspice decks, command benches and their shared fixture |
-| `tb/` | SystemVerilog benches |
+| `model/` | real-number model of the analog core, and its parameters at the drawn values |
+| `flow/` | the logic through the kit's stock OpenROAD flow: configuration, constraints, report |
+| `benches/` | ngspice decks, command benches (converter, model, agreement, trim, logic, flow) and their shared fixture |
+| `tb/` | SystemVerilog benches: the model's driver, the logic bench, the reset and handshake tests |
 | `layout/` | Magic Tcl scripts of the drawn cells |
 | `signoff/` | sign-off configurations, the locked limits' copy, open items, attempt records |
 | `tests/` | the project's own tests; `tests/cases/` holds inputs written here |
-| `doc/` | design review, review status, corner crossings, layout picture |
+| `doc/` | datasheet and its generated tables and plots, trim table, design review, review status, corner crossings, layout picture |
 | `notes/` | design failures met, with cause and fix |
-| `tools/` | one deck at one corner, the crossing runs, run times, the layout picture |
+| `tools/` | one deck at one corner, the crossing runs, run times, the layout picture, the trim table, the datasheet's tables and plots |
