@@ -12,14 +12,14 @@ in the crossing table (Paucap corner crossings).
 | R1 | mixed extraction of the coarse units | `ratio`, `codes` | met: every coarse unit, the test unit included, is an instance of the drawn `ccoarse_unit`, and both arrays are built from one drawn unit cell and simulated from their extraction; ratio 61.995 at every corner, weight error 0 |
 | R2 | several analyses with the Icarus logic in one process | `codes`, `temp_shift`, `vdd_shift`, `ratio`; `tests/cases/cosim_second_analysis.sp` | handled: each condition is its own process on one netlist and seed; `codes` measures the fine unit by charge in two of its processes and stops if they differ by more than 100 ppm |
 | R3 | 15 pF above full scale at the fast corner | `codes` (`in_range_error_lsb`), rows `codes_in_range`, `codes_in_range_mismatch` | listed: `codes_corners` misses at fast from the 15 pF point alone (`signoff/pending`, three attempt records); the other points are in range and within 2 LSB there |
-| R4 | INL against the mean unit reads gain error | `model` | not built yet (`signoff/pending`) |
+| R4 | INL against the mean unit reads gain error | `model` (rows inl, dnl, missing_codes and their mismatch rows) | fixed: INL and DNL of the trimmed code against its end-point line over codes 0 to 993, from a C_S ramp of the model in 0.05 LSB steps; INL 0.070 / 0.060 / 0.151 LSB and DNL 0.050 / 0.050 / 0.100 LSB (typ / slow / fast), at most 0.178 and 0.250 LSB over ten mismatch samples, no missing code; the gain error is printed apart (`gain_error_pct`) |
 | R5 | start-up figure undefined | `powerup` | met: rst_n released 1 us after the supplies settle, no initial conditions, the first conversion after release scored |
 | R6 | auto-zero switch at mid-rail | `az_loop`, `cp_shift`, `temp_shift`; switch benches `azsw_reset`, `azsw_leak` | partly: phase margin at least 89.8 deg on the extracted chain; leakage 0.244 nA at fast; injection at most 0.68 fC; the reset time constant at 52 pF is 478 / 599 / 427 ns against 400 ns (`azsw_reset` in `signoff/pending`), set mostly by I1's transconductance |
-| R7 | residual offset and the weight reading | `ratio`, `codes` | zero-input code 0 and weight 62 at every corner. The residual eps itself is not measured to 0.2 LSB |
+| R7 | residual offset and the weight reading | `ratio`, `codes`, `model` | met: zero-input code 0 and weight 62 at every corner and sample. The model bench measures eps at the trim point from the switch's injected charge and the chain's decision point: 0.037 / 0.035 / 0.064 LSB (typ / slow / fast) and -0.051 to 0.124 LSB over ten mismatch samples, within the 0.2 LSB budget |
 | R8 | V_X window top and a PMOS switch | `cp_shift`, `convert`; NMOS-only switch | switch NMOS-only; the window is now the floor of F1 |
 | R9 | decision window overspent | `codes`, `cp_shift`, chain bench `chain_resolve` | partly: the largest fine bit and a coarse unit settle in under 8 ns at every corner (`dac_fine_settle`, `dac_coarse_settle`); the chain resolves 0.1 LSB from the opposite rail at 52 pF in 532 ns at typ and 255 ns at fast, and not within the bench at slow (`chain_resolve` in `signoff/pending`); every conversion row is met at the three corners |
 | R10 | run budget | simulation-time table of the project overview (Paucap, section 4) | met: see that table |
-| S1 | one noisy trim reading mistrims the weight | `model` with noise | not built yet (`signoff/pending`): the rule, each trim reading the median of 15 conversions, is part of the model's description |
+| S1 | one noisy trim reading mistrims the weight | `model` with noise | fixed: on the model with its .noise estimate on (0.24 / 0.18 / 0.28 LSB rms at the trim point, typ / slow / fast, and up to 0.58 LSB over the mismatch samples), 200 parts trimmed with medians of 15 readings differ from the noise-free trim in 0 % at the three corners and 0 to 3 % over ten samples; with single readings in 0 to 12.5 % at the corners and 17 to 46.5 % over the samples |
 | S2 | start and mode handshake undefined | `handshake` bench, row `logic_handshake` | fixed: 0 failures |
 | S3 | the 15 pF miss hides mismatch at the fast corner | row `codes_in_range_mismatch` | fixed: the row holds `in_range_error_lsb` over five seeds |
 | E1 | the chain's stages were not inverters | `chain_ac`, `chain_resolve`, `chain_noise`; `codes`, `cp_shift` | partly: every stage is a cascode inverter with both input devices driven and a current-set trip point; A0 366 / 776 / 92.8, gm 106 / 87.5 / 114 uS, I1's first pole 179 / 278 / 61 ns and noise 0.29 / 0.27 / 0.39 LSB (typ / slow / fast) miss their budgets after three recorded attempts each (`signoff/pending`, `signoff/attempts/chain_*`); every conversion row is met |
