@@ -394,8 +394,7 @@ arrays are built from one 16 fF unit cell on a 4.72 um pitch with the same
 local wiring and a ring of dummies, ``cdac_fine`` in common centroid. The
 latch's input pair and I1's input pair are interdigitated, and V_X runs on
 one metal3 track between vss shields in the chain. The table below gives each
-cell's area from the sign-off's figures in ``bash .ci/run`` on commit
-``c60078b``.
+cell's area from the sign-off's figures in |run|.
 
 .. list-table::
    :header-rows: 1
@@ -419,8 +418,15 @@ cell's area from the sign-off's figures in ``bash .ci/run`` on commit
 
 The drawn cells add up to 58 289 um^2 as instantiated. The top level
 (``paucap``, with ``excdrv``, ``azsw``, the logic buffers, the decoupling
-and the routing) and the logic are not drawn, so the macro's outline is not
-given yet.
+and the routing) is not drawn, so the macro's outline is not given yet. The
+logic goes through the kit's stock OpenROAD flow on its own (the flow bench
+of |run|): 769 standard cells on a core of 24 548.8 um^2, routed with no
+violation, with 8.92 ns of setup and 0.105 ns of hold slack at the worst of
+the flow's slow and fast corners with a 5 % derate. Its power at the kit's
+typical Liberty, with the switching activity of the routed netlist converting
+on the model, is 5.15 uW, 0.082 nJ a conversion, which the energy row (the
+transistors alone) leaves out; the plan's budget for it is 0.02 nJ (section
+9).
 
 .. figure:: core_layout.png
    :alt: drawn cells of the core

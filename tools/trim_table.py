@@ -72,7 +72,12 @@ def main(samples, output):
              "",
              "| Corner or sample | Zero code | Test code | Weight | Offset |",
              "|---|---|---|---|---|"]
-    for name, found in rows.items():
+    def order(name):
+        """Corners in the sign-off's order, then samples by number."""
+        corner, _, sample = name.partition("_sample_")
+        return (CORNERS.index(corner) if corner in CORNERS else len(CORNERS), int(sample or 0))
+
+    for name, found in sorted(rows.items(), key=lambda item: order(item[0])):
         lines.append(f"| {name} | {found['zero_code']} | {found['test_code']} | {found['weight']} | {found['offset']} |")
     Path(output).write_text("\n".join(lines) + "\n")
     print("\n".join(lines))

@@ -71,26 +71,33 @@ clock after the last group. Between back-to-back conversions the switch is close
 ## 2. Results
 
 The table below is signoff's `spec/table.md` from `bash .ci/run` in a clean clone of commit
-c60078b (with an empty HOME), which runs `signoff run` on every configuration in `signoff/`. The
-four cells of the core (`chain`, `latch`, `cdac_fine`, `ccoarse_unit`) are drawn and every
-converter bench simulates them from their C-only extraction, so `cp_shift`, `ratio`, `weight`
-and every other converter row are judged on the extracted core. `excdrv`, `azsw`, the buffers
-and the decoupling lie outside the core and stay schematic, which is why the sign-off still
-writes "on the schematic". The verdict of the converter's configuration is SIGNOFF OPEN: every
-failing item is on the pending list. Each drawn cell's own configuration ends in SIGNOFF PASS
-(zero KLayout DRC errors, LVS matched, its row met at the three corners), and both planted
-faults are caught.
+e3c3752 (with an empty HOME), which runs `signoff run` on every configuration in `signoff/`; the
+run took 1461 s and exited 0. The four cells of the core (`chain`, `latch`, `cdac_fine`,
+`ccoarse_unit`) are drawn and every converter bench simulates them from their C-only extraction,
+so `cp_shift`, `ratio`, `weight` and every other converter row are judged on the extracted core.
+`excdrv`, `azsw`, the buffers and the decoupling lie outside the core and stay schematic, which
+is why the sign-off still writes "on the schematic". The model rows (`inl`, `dnl`,
+`missing_codes` and their mismatch rows over ten samples) run the real-number model with
+parameters that the model bench measures on the same extracted cells at each corner and sample;
+`model_agreement` compares the model with the extracted core at typical (0 LSB at all five
+inputs). `logic_bench`, `logic_reset` and `logic_handshake` are Icarus (and Verilator) runs of
+the RTL, and the three flow rows come from the kit's stock OpenROAD flow. The verdict of the
+converter's configuration is SIGNOFF OPEN: every failing item is on the pending list. Each drawn
+cell's own configuration ends in SIGNOFF PASS (zero KLayout DRC errors, LVS matched, its row met
+at the three corners), and all four planted faults are caught: a coarse cell lost from
+`cdac_coarse` (conversion_typ), a coarse cell wired to the wrong bit (dnl, on the model), the
+code formed from the mode pin instead of the latched mode (logic_bench), and a metal3 pitch in
+the latch (DRC of `signoff/latch.toml`).
 
 Three rows are missed and listed with their figures. `codes_corners` fails at fast by its 15 pF
-point alone, which lies above that corner's full scale of 14.84 pF (993 units of the 14.94 fF
+point alone, which lies above that corner's full scale of 14.83 pF (993 units of the 14.94 fF
 extracted unit, since the kit's bcs corner lowers only the MIM area term); the other four points
 are within 1.06 LSB there (`codes_in_range`), and the three attempt records are in
 `signoff/attempts/`. `sense_window` misses at fast because I1's trip point is 0.375 V there, and
 `chain_resolve_slow_hot` because I1's first pole is too slow; both follow from the chain budgets
-listed in `signoff/pending`. The supply-step figure for vref, printed for the datasheet, is
-1.52 to 1.57 LSB for a 2 mV step at 14 pF over the three corners, against 1.51 to 1.55 LSB from
-(C_S/u + 62.5) dV/vref, so vref must hold within about 0.6 mV over a conversion for 0.5 LSB. Rows of the model, the
-model's agreement and the logic's flow are not built yet.
+listed in `signoff/pending`. The datasheet (Paucap datasheet, sections 4, 5 and 9) gives every
+row with its source, the vref ripple limit that follows from the supply-step bench (0.52 mV
+within a conversion for 0.5 LSB at full scale), and the open items.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -106,26 +113,26 @@ model's agreement and the logic's flow are not built yet.
 | \|code(1.32 V) - code(1.08 V)\| at C_S = 8 pF, C_P = 8 pF, after trim at 1.2 V and 27 C | at most 1 | 0 | LSB | typ_1p20V_27C | 0 | 0 | met on the schematic |
 | extracted coarse unit over the mean fine unit (fine full scale / 63), from the netlists that the converter benches simulate | at least 61.95, at most 62.05 | 61.995 |  | fast_1p32V_125C | 61.995 | 61.995 | met on the schematic |
 | measured weight (test-mode code minus zero-input code) minus the ratio rounded | at least 0, at most 0 | 0 |  | typ_1p20V_27C | 0 | 0 | met on the schematic |
-| model after trim, extracted unit values; against the end-point line of the trimmed code, over codes 0 to 993 | at most 1 |  | LSB |  |  |  | not measured |
-| model after trim, extracted unit values; against the end-point line of the trimmed code, over codes 0 to 993 | at most 0.5 |  | LSB |  |  |  | not measured |
-| model after trim, extracted unit values; against the end-point line of the trimmed code, over codes 0 to 993 | at most 0 |  |  |  |  |  | not measured |
-| as inl, with the kit's capacitor mismatch | at most 1 |  | LSB |  |  |  | not measured |
-| as dnl, with the kit's capacitor mismatch | at most 0.5 |  | LSB |  |  |  | not measured |
-| as missing_codes, with the kit's capacitor mismatch | at most 0 |  |  |  |  |  | not measured |
+| model after trim, extracted unit values; against the end-point line of the trimmed code, over codes 0 to 993 | at most 1 | 0.1508 | LSB | fast_1p32V_125C | 0.0601 | 0.1508 | met on the schematic |
+| model after trim, extracted unit values; against the end-point line of the trimmed code, over codes 0 to 993 | at most 0.5 | 0.1001 | LSB | fast_1p32V_125C | 0.0501 | 0.1001 | met on the schematic |
+| model after trim, extracted unit values; against the end-point line of the trimmed code, over codes 0 to 993 | at most 0 | 0 |  | typ_1p20V_27C | 0 | 0 | met on the schematic |
+| as inl, with the kit's capacitor mismatch | at most 1 | 0.1783 | LSB | typ_1p20V_27C sample 3 | 0.0838 | 0.1783 | met on the schematic |
+| as dnl, with the kit's capacitor mismatch | at most 0.5 | 0.2501 | LSB | typ_1p20V_27C sample 3 | 0.0501 | 0.2501 | met on the schematic |
+| as missing_codes, with the kit's capacitor mismatch | at most 0 | 0 |  | typ_1p20V_27C sample 1 | 0 | 0 | met on the schematic |
 | all supplies over one whole conversion at C_S = 15 pF, C_P = 16 pF | at most 2.2 | 0.46358 | nJ | typ_1p20V_27C | 0.46358 | 0.46358 | met on the schematic |
-| worst \|model code - transistor code\| at C_S = 1, 4, 8, 12, 15 pF, C_P = 8 pF, after trim | at most 1 |  | LSB |  |  |  | not measured |
-| logic_bench | at most 0 |  |  |  |  |  | not measured |
-| logic_reset | at most 0 |  |  |  |  |  | not measured |
-| flow_route | at most 0 |  |  |  |  |  | not measured |
-| flow_setup | at least 0 |  | ns |  |  |  | not measured |
-| flow_hold | at least 0 |  | ns |  |  |  | not measured |
+| worst \|model code - transistor code\| at C_S = 1, 4, 8, 12, 15 pF, C_P = 8 pF, after trim | at most 1 | 0 | LSB | typ_1p20V_27C | 0 | 0 | met on the schematic |
+| logic_bench | at most 0 | 0 |  | typ_1p20V_27C | 0 | 0 | met |
+| logic_reset | at most 0 | 0 |  | typ_1p20V_27C | 0 | 0 | met |
+| flow_route | at most 0 | 0 |  | typ_1p20V_27C | 0 | 0 | met |
+| flow_setup | at least 0 | 8.9246 | ns | typ_1p20V_27C | 8.9246 | 8.9246 | met |
+| flow_hold | at least 0 | 0.1052 | ns | typ_1p20V_27C | 0.1052 | 0.1052 | met |
 | \|code(C_P = 32 pF) - code(C_P = 0)\| at C_S = 8 pF, before trim | at most 1 | 0 | LSB | typ_1p20V_27C | 0 | 0 | met on the schematic (stretch) |
-| as inl | at most 0.5 |  | LSB |  |  |  | not measured (stretch) |
+| as inl | at most 0.5 | 0.1508 | LSB | fast_1p32V_125C | 0.0601 | 0.1508 | met on the schematic (stretch) |
+| 0.1 LSB at V_X from the opposite rail at 52 pF, through all five stages, at ss, 1.08 V, 125 C | at most 400 |  | ns |  |  |  | not measured |
 | worst \|code - C_S / fine unit\| over the points of C_S = 1, 4, 8, 12, 15 pF below that corner's full scale, after trim | at most 2 | 0.835 | LSB | slow_1p08V_m40C | 0.425 | 0.835 | met on the schematic |
 | lowest V_X over the trials and the return that follows, C_S = 14 pF, C_P = 0; at -0.05 V the switch's junctions took 27 fC in 1 us at fast | at least 0.15 | 0.087612 | V | fast_1p32V_125C | 0.087612 | 0.39536 | missed on the schematic |
 | sensor reading at the last decision, moved by a 2 mV vdda step just after the switch opens, C_S = 14 pF, C_P = 16 pF | at most 0.5 | 0.44447 | LSB | slow_1p08V_m40C | 0.11852 | 0.44447 | met on the schematic |
 | worst \|code(C_P = 16 pF) - code(C_P = 0)\| at C_S = 1 pF and 14 pF, before trim | at most 1 | 1 | LSB | slow_1p08V_m40C | 0 | 1 | met on the schematic |
-| 0.1 LSB at V_X from the opposite rail at 52 pF, through all five stages, at ss, 1.08 V, 125 C | at most 400 |  | ns |  |  |  | not measured |
 | as codes_in_range, with fixed-seed mismatch; trim repeated for each seed | at most 2 | 1.285 | LSB | typ_1p20V_27C sample 2 | 0.358 | 1.285 | met on the schematic |
 | start sampled in idle and during the reset after rst_n, mode latched with it, start ignored during a conversion, only rst_n aborts, code clamps at 0 and 1023 | at most 0 | 0 |  | typ_1p20V_27C | 0 | 0 | met |
 
@@ -189,54 +196,75 @@ The first conversion (0 to 29.2 us) took 53 s alone on one core at typ on the ex
 against a budget of 60 s (the `convert` deck of `signoff sim signoff/paucap.toml convert
 --corner typ_1p20V_27C` on commit 6e20dc3, cut at 29.2 us and run with ngspice alone); the whole
 `convert` bench, with its held conversion, took 99 s. The times below are wall times of each run
-in the CI run above, from the first file of the run to its last write (made by
-`tools/bench_times.py`). Eight runs shared the eight cores, and the crossing runs (three more
-ngspice processes) ran beside them, so they are longer than on a quiet machine. That CI run took
-1527 s in all, of which the converter's sign-off took 1373 s.
+in the CI run above (commit e3c3752), from the first file of the run to its last write (made by
+`tools/bench_times.py`). Eight runs shared the eight cores, so they are longer than on a quiet
+machine. That CI run took 1461 s in all, of which the sign-off runs took 1447 s and the
+converter's spec check 1277 s; the converter's three faults took 120 s. The `model` runs
+simulate no conversion on transistors: at typ the four block runs took 42 s of its 72 s, and
+Icarus the rest (the trim, a ramp of about 20,000 conversions of the model, and 200 trimmed
+parts), from the file times of that run's folder. `logic`,
+`reset` and `flow` run no ngspice; the flow is the stock OpenROAD flow on one core.
 
 | Bench | Corner or sample | Conversions | Seconds |
 |---|---|---|---|
-| az_loop | fast_1p32V_125C | 0 | 5 |
-| az_loop | slow_1p08V_m40C | 0 | 8 |
-| az_loop | typ_1p20V_27C | 0 | 4 |
-| chain_resolve | slow_1p08V_m40C_temp_125 | 0 | 368 |
-| codes | fast_1p32V_125C | 9 | 507 |
-| codes | slow_1p08V_m40C | 9 | 605 |
-| codes | typ_1p20V_27C | 9 | 544 |
-| codes | typ_1p20V_27C_sample_1 | 9 | 530 |
-| codes | typ_1p20V_27C_sample_2 | 9 | 523 |
-| codes | typ_1p20V_27C_sample_3 | 9 | 512 |
-| codes | typ_1p20V_27C_sample_4 | 9 | 499 |
-| codes | typ_1p20V_27C_sample_5 | 9 | 499 |
-| convert | fast_1p32V_125C | 2 | 153 |
-| convert | slow_1p08V_m40C | 2 | 207 |
-| convert | typ_1p20V_27C | 2 | 158 |
-| cp_shift | fast_1p32V_125C | 3 | 243 |
-| cp_shift | slow_1p08V_m40C | 3 | 294 |
-| cp_shift | typ_1p20V_27C | 3 | 245 |
-| cp_shift_edges | fast_1p32V_125C | 4 | 192 |
-| cp_shift_edges | slow_1p08V_m40C | 4 | 217 |
-| cp_shift_edges | typ_1p20V_27C | 4 | 213 |
-| energy | typ_1p20V_27C | 1 | 72 |
+| agree | typ_1p20V_27C | 7 | 369 |
+| az_loop | fast_1p32V_125C | 0 | 3 |
+| az_loop | slow_1p08V_m40C | 0 | 6 |
+| az_loop | typ_1p20V_27C | 0 | 3 |
+| chain_resolve | slow_1p08V_m40C_temp_125 | 0 | 369 |
+| codes | fast_1p32V_125C | 9 | 434 |
+| codes | slow_1p08V_m40C | 9 | 515 |
+| codes | typ_1p20V_27C | 9 | 458 |
+| codes | typ_1p20V_27C_sample_1 | 9 | 475 |
+| codes | typ_1p20V_27C_sample_2 | 9 | 455 |
+| codes | typ_1p20V_27C_sample_3 | 9 | 449 |
+| codes | typ_1p20V_27C_sample_4 | 9 | 460 |
+| codes | typ_1p20V_27C_sample_5 | 9 | 476 |
+| convert | fast_1p32V_125C | 2 | 95 |
+| convert | slow_1p08V_m40C | 2 | 105 |
+| convert | typ_1p20V_27C | 2 | 98 |
+| cp_shift | fast_1p32V_125C | 3 | 178 |
+| cp_shift | slow_1p08V_m40C | 3 | 181 |
+| cp_shift | typ_1p20V_27C | 3 | 170 |
+| cp_shift_edges | fast_1p32V_125C | 4 | 187 |
+| cp_shift_edges | slow_1p08V_m40C | 4 | 207 |
+| cp_shift_edges | typ_1p20V_27C | 4 | 207 |
+| energy | typ_1p20V_27C | 1 | 63 |
+| flow | typ_1p20V_27C | 0 | 214 |
 | handshake | typ_1p20V_27C | 0 | 0 |
-| powerup | fast_1p32V_125C | 2 | 164 |
-| powerup | slow_1p08V_m40C | 2 | 208 |
-| powerup | typ_1p20V_27C | 2 | 182 |
-| ratio | fast_1p32V_125C | 2 | 74 |
-| ratio | slow_1p08V_m40C | 2 | 87 |
-| ratio | typ_1p20V_27C | 2 | 88 |
-| sense_window | fast_1p32V_125C | 1 | 61 |
-| sense_window | slow_1p08V_m40C | 1 | 81 |
-| sense_window | typ_1p20V_27C | 1 | 73 |
-| supply_step | fast_1p32V_125C | 3 | 149 |
-| supply_step | slow_1p08V_m40C | 3 | 176 |
-| supply_step | typ_1p20V_27C | 3 | 167 |
-| temp_shift | fast_1p32V_125C | 4 | 194 |
-| temp_shift | slow_1p08V_m40C | 4 | 202 |
-| temp_shift | typ_1p20V_27C | 4 | 190 |
-| vdd_shift | fast_1p32V_125C | 4 | 197 |
-| vdd_shift | slow_1p08V_m40C | 4 | 239 |
-| vdd_shift | typ_1p20V_27C | 4 | 189 |
+| logic | typ_1p20V_27C | 0 | 2 |
+| model | fast_1p32V_125C | 0 | 63 |
+| model | slow_1p08V_m40C | 0 | 82 |
+| model | typ_1p20V_27C | 0 | 73 |
+| model | typ_1p20V_27C_sample_1 | 0 | 68 |
+| model | typ_1p20V_27C_sample_10 | 0 | 69 |
+| model | typ_1p20V_27C_sample_2 | 0 | 78 |
+| model | typ_1p20V_27C_sample_3 | 0 | 72 |
+| model | typ_1p20V_27C_sample_4 | 0 | 75 |
+| model | typ_1p20V_27C_sample_5 | 0 | 71 |
+| model | typ_1p20V_27C_sample_6 | 0 | 70 |
+| model | typ_1p20V_27C_sample_7 | 0 | 78 |
+| model | typ_1p20V_27C_sample_8 | 0 | 72 |
+| model | typ_1p20V_27C_sample_9 | 0 | 69 |
+| powerup | fast_1p32V_125C | 2 | 102 |
+| powerup | slow_1p08V_m40C | 2 | 116 |
+| powerup | typ_1p20V_27C | 2 | 106 |
+| ratio | fast_1p32V_125C | 2 | 71 |
+| ratio | slow_1p08V_m40C | 2 | 76 |
+| ratio | typ_1p20V_27C | 2 | 77 |
+| reset | typ_1p20V_27C | 0 | 12 |
+| sense_window | fast_1p32V_125C | 1 | 51 |
+| sense_window | slow_1p08V_m40C | 1 | 65 |
+| sense_window | typ_1p20V_27C | 1 | 61 |
+| supply_step | fast_1p32V_125C | 3 | 141 |
+| supply_step | slow_1p08V_m40C | 3 | 154 |
+| supply_step | typ_1p20V_27C | 3 | 153 |
+| temp_shift | fast_1p32V_125C | 4 | 178 |
+| temp_shift | slow_1p08V_m40C | 4 | 205 |
+| temp_shift | typ_1p20V_27C | 4 | 181 |
+| vdd_shift | fast_1p32V_125C | 4 | 177 |
+| vdd_shift | slow_1p08V_m40C | 4 | 203 |
+| vdd_shift | typ_1p20V_27C | 4 | 185 |
 
 ## 6. Layout of the repository
 
