@@ -135,7 +135,9 @@ def vx_deck(conditions):
     lines = header_lines(conditions, "model block run: injection and decision point of the chain")
     lines += ["Vref vrefs 0 {vref}", "Rref vrefs vref 1", "Vdda vdas 0 {vdd}", "Rdda vdas vdda 1",
               "Ven en 0 {vdd}",
-              # the switch opens at T_OPEN; az comes through two inverters on vdda as in the top
+              # the switch opens at T_OPEN; az comes through two inverters sized as the top's
+              # logic buffer (paucap_lbuf: 0.6/0.3 um, then 1.6/0.8 um for the switch's gate
+              # load and its wiring), here on vdda, since azsw buffers az again on vdda
               f"Vazi azi 0 {pwl([(0, vddd), (T_OPEN, vddd), (T_OPEN + EDGE, 0)])}",
               "XP1 azn azi vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1",
               "XN1 azn azi 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1",
