@@ -86,15 +86,17 @@ Ain [clk_a rstn_a start_a mode0_a mode1_a w0_a w1_a w2_a w3_a w4_a w5_a w6_a
 
 * conversion logic (Icarus)
 * d_cosim gives its first node to the vector's most significant bit, so the
-* lists run from din[18] and dout[25] down.
+* lists run from din[18] and dout[26] down.
 Actrl [cmp_d o5_d o4_d o3_d o2_d o1_d o0_d w6_d w5_d w4_d w3_d w2_d w1_d w0_d
 + mode1_d mode0_d start_d rstn_d clk_d]
-+ [done_d q9_d q8_d q7_d q6_d q5_d q4_d q3_d q2_d q1_d q0_d lclk_d
++ [bhn_d done_d q9_d q8_d q7_d q6_d q5_d q4_d q3_d q2_d q1_d q0_d lclk_d
 + bf5_d bf4_d bf3_d bf2_d bf1_d bf0_d bc3_d bc2_d bc1_d bc0_d pedn_d testn_d excn_d azn_d] ctrl
 .model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/paucap_cosim.vvp"]
 
-* plate controls leave the logic inverted (reset state at the operating point)
+* plate controls and the chain's bias hold leave the logic inverted (reset
+* state at the operating point)
 Aaz   azn_d   az_d   linv
+Abh   bhn_d   bh_d   linv
 Aexc  excn_d  exc_d  linv
 Atest testn_d test_d linv
 Aped  pedn_d  ped_d  linv
@@ -104,8 +106,10 @@ Aped  pedn_d  ped_d  linv
 Ven en_i 0 {vddd}
 
 * bridges out of the logic: only the converter's buffers are driven
-Aout [az_d exc_d test_d ped_d bc0_d bc1_d bc2_d bc3_d bf0_d bf1_d bf2_d bf3_d bf4_d bf5_d lclk_d]
-+ [az_i exc_i test_i ped_i bc0_i bc1_i bc2_i bc3_i bf0_i bf1_i bf2_i bf3_i bf4_i bf5_i lclk_i] lout
+Aout [az_d bh_d exc_d test_d ped_d bc0_d bc1_d bc2_d bc3_d bf0_d bf1_d bf2_d bf3_d bf4_d bf5_d
++ lclk_d]
++ [az_i bh_i exc_i test_i ped_i bc0_i bc1_i bc2_i bc3_i bf0_i bf1_i bf2_i bf3_i bf4_i bf5_i
++ lclk_i] lout
 .model lout dac_bridge out_low=0 out_high={vddd} t_rise=1n t_fall=1n
 
 * code and done, read by the deck
@@ -127,5 +131,5 @@ Rdone done 0 1meg
 * ----------------------------------------------------------------------------
 * converter
 * ----------------------------------------------------------------------------
-Xdut vdda vref vddd 0 sense exc en_i az_i exc_i test_i ped_i
+Xdut vdda vref vddd 0 sense exc en_i az_i bh_i exc_i test_i ped_i
 + bc3_i bc2_i bc1_i bc0_i bf5_i bf4_i bf3_i bf2_i bf1_i bf0_i lclk_i cmp paucap

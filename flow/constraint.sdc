@@ -15,7 +15,7 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 set hub_inputs [get_ports {rst_n start mode[*] weight[*] offset[*]}]
-set data_outputs [get_ports {az exc test ped bc[*] bf[*] code[*] done}]
+set data_outputs [get_ports {az bh exc test ped bc[*] bf[*] code[*] done}]
 
 # hub registers drive the trim and control inputs; the SR latch's NAND drives cmp
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X $hub_inputs

@@ -32,10 +32,20 @@
 // the chain's own noise through the auto-zero (held when the switch opens,
 // seen again at the decision), at the worse of the first and last trials.
 // Each is drawn from a seeded Gaussian, and only while noise_on is set.
+//
+// I1's rail is held by a shunt regulator whose reference gates are sampled
+// while bh is high and held while it is low, so V_M1 above is the trip point
+// at the held bias only if the hold opened before the switch did:
+//
+//   bh = 0 at every opening of the switch (az falling)
+//
+// An opening with bh still high counts in bh_late, with an $error;
+// tb/paucap_tb.sv counts it as a failure.
 `timescale 1ns / 1ps
 
 module paucap_model (
   input  logic       az,
+  input  logic       bh,
   input  logic       exc,
   input  logic       test,
   input  logic       ped,
@@ -74,6 +84,7 @@ module paucap_model (
 
   // ---- state of one conversion
   bit  open = 1'b0;
+  int  bh_late = 0;                   // openings of the switch with bh not yet low
   real q_open;                        // plate charge term at the opening (C)
   real q_leak;                        // charge leaked since the opening (C)
   real v_rst;                         // sampled reset noise (V)
@@ -128,6 +139,10 @@ module paucap_model (
     if (!loaded) $fatal(1, "paucap_model: no parameters loaded");
     if (az) open = 1'b0;
     else begin
+      if (bh !== 1'b0) begin
+        bh_late++;
+        $error("paucap_model: the switch opened at %0t with bh %b: the held bias was still sampling", $realtime, bh);
+      end
       q_open = q_plates();
       q_leak = 0.0;
       t_last = $realtime;

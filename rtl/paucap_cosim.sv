@@ -5,20 +5,22 @@
 
 module paucap_cosim (
   input  logic [18:0] din,
-  output logic [25:0] dout
+  output logic [26:0] dout
 );
 
   // din:  0 clk, 1 rst_n, 2 start, 4:3 mode, 11:5 weight, 17:12 offset, 18 cmp
-  // dout: 0 az_n, 1 exc_n, 2 test_n, 3 ped_n, 7:4 bc, 13:8 bf, 14 lclk, 24:15 code, 25 done
+  // dout: 0 az_n, 1 exc_n, 2 test_n, 3 ped_n, 7:4 bc, 13:8 bf, 14 lclk, 24:15 code, 25 done,
+  //       26 bh_n
   // d_cosim holds every output low until the first time step, so the plate
-  // controls leave inverted: all-low is then the reset state at the operating
-  // point, and the bench inverts them back.
-  logic az, exc, test, ped;
+  // controls and the chain's bias hold leave inverted: all-low is then the
+  // reset state at the operating point, and the bench inverts them back.
+  logic az, bh, exc, test, ped;
 
-  assign dout[0] = ~az;
-  assign dout[1] = ~exc;
-  assign dout[2] = ~test;
-  assign dout[3] = ~ped;
+  assign dout[0]  = ~az;
+  assign dout[1]  = ~exc;
+  assign dout[2]  = ~test;
+  assign dout[3]  = ~ped;
+  assign dout[26] = ~bh;
 
   paucap_ctrl ctrl (
     .clk    (din[0]),
@@ -29,6 +31,7 @@ module paucap_cosim (
     .offset (din[17:12]),
     .cmp    (din[18]),
     .az     (az),
+    .bh     (bh),
     .exc    (exc),
     .test   (test),
     .ped    (ped),

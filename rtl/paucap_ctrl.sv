@@ -9,8 +9,8 @@
 // change on the same edges. The step counter runs only through the reset and
 // arm clocks: the trials are tracked by the SAR itself, whose lowest bit set
 // is the bit under trial. The arithmetic reads a copy of the bits taken once a
-// conversion. Outputs that follow from other registers (done, exc, test, ped)
-// are decoded from them, from registers that never move together.
+// conversion. Outputs that follow from other registers (done, exc, test, ped,
+// bh) are decoded from them, from registers that never move together.
 `timescale 1ns / 1ps
 
 module paucap_ctrl (
@@ -22,6 +22,9 @@ module paucap_ctrl (
   input  logic [5:0] offset,
   input  logic       cmp,
   output logic       az,
+  output logic       bh,   // chain's bias hold: high while its reference is sampled; rises with
+                           // az, falls at the edge that begins reset step 2 (1.5 clocks before
+                           // az falls), or at that of arm when the long reset leads to it
   output logic       exc,
   output logic       test,
   output logic       ped,
@@ -256,6 +259,18 @@ module paucap_ctrl (
   always_ff @(negedge gclk[G_CTL] or negedge rst_n)
     if (!rst_n) low_on <= 1'b0;
     else        low_on <= mid_on;
+
+  // The chain's bias hold samples its reference while bh is high and holds it
+  // through the conversion: bh is the switch's closure less the clocks from
+  // reset step 2 on. The step decode holds step[1] and not step[0]: the edge
+  // from step 1 to 2 moves both, and a decode of step 3 (arm) would pass it.
+  // Where bh rises, az_late falls with step[2:1] at 00 or busy low; where it
+  // falls, step[1] rises alone (or, leaving the long reset for arm, busy rises
+  // with step[1] high). From arm on msb_on or az_late holds it low, so the
+  // later moves of the step do not reach it. Every term is a register that
+  // rst_n clears, so bh rises at once with rst_n low. Between back-to-back
+  // conversions bh is high for one clock of the switch's 2.5.
+  assign bh   = ~(msb_on | az_late | (busy & (step_hi | step_lo[2] | step_lo[1])));
 
   // Decoded outputs, free of glitches. The plates are down from the excitation
   // step to the last edge, while busy is high and step is 4 or 5 (01 in

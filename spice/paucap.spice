@@ -19,12 +19,13 @@ XMN2 out mid vss  vss  sg13_lv_nmos w=0.80u l=0.13u ng=1 m=1
 * ----------------------------------------------------------------------------
 * analog top
 * ----------------------------------------------------------------------------
-.subckt paucap vdda vref vddd vss sense exc en_i az_i exc_i test_i ped_i
+.subckt paucap vdda vref vddd vss sense exc en_i az_i bh_i exc_i test_i ped_i
 + bc3_i bc2_i bc1_i bc0_i bf5_i bf4_i bf3_i bf2_i bf1_i bf0_i lclk_i cmp
 
 * logic inputs
 XBen   vddd vss en_i   en   paucap_lbuf
 XBaz   vddd vss az_i   az   paucap_lbuf
+XBbh   vddd vss bh_i   bh   paucap_lbuf
 XBexc  vddd vss exc_i  excl paucap_lbuf
 XBtest vddd vss test_i test paucap_lbuf
 XBped  vddd vss ped_i  ped  paucap_lbuf
@@ -51,7 +52,7 @@ XFINE  vref vss sense bf5 bf4 bf3 bf2 bf1 bf0 ped cdac_fine
 XCRS   vref vss sense bc3 bc2 bc1 bc0 cdac_coarse
 XTEST  vref vss sense test ccoarse_unit
 XAZ    vdda vss az sense i1o azsw
-XCHAIN vdda vss en sense i1o out4 out5 chain
+XCHAIN vdda vss en bh sense i1o out4 out5 chain
 XLATCH vdda vss lclk out4 out5 cmpl latch
 
 * supply decoupling
@@ -83,6 +84,7 @@ XWout5  out5  vss cparasitic c=10f
 XWcmp   cmpl  vss cparasitic c=10f
 XWexc   excl  vss cparasitic c=30f
 XWaz    az    vss cparasitic c=20f
+XWbh    bh    vss cparasitic c=20f
 XWlclk  lclk  vss cparasitic c=20f
 XWbc3   bc3   vss cparasitic c=60f
 XWbc2   bc2   vss cparasitic c=40f

@@ -27,13 +27,13 @@ module model_run;
   logic [6:0] weight = 7'd62;
   logic [5:0] offset = 6'd0;
   logic       cmp;
-  logic       az, exc, test, ped, lclk, done;
+  logic       az, bh, exc, test, ped, lclk, done;
   logic [3:0] bc;
   logic [5:0] bf;
   logic [9:0] code;
 
   paucap_ctrl  ctrl (.*);
-  paucap_model core (.az, .exc, .test, .ped, .bc, .bf, .lclk, .cmp);
+  paucap_model core (.az, .bh, .exc, .test, .ped, .bc, .bf, .lclk, .cmp);
 
   always #500 clk = ~clk;   // 1 MHz
 

@@ -22,7 +22,12 @@
 // with done, the DAC plates falling in three groups half a clock apart after
 // it, the switch closing half a clock after the last, and closed for 2.5
 // clocks between back-to-back conversions; every output in its reset state
-// while rst_n is low.
+// while rst_n is low. The chain's bias hold bh: high while rst_n is low and
+// through the 16-clock reset after it; it rises at the instant the switch
+// closes, falls at least half a clock before the switch opens and only after
+// the switch has been closed for a clock, moves once each way a conversion
+// (no pulse under half a clock), and the model counts no opening of the
+// switch with bh high.
 //
 // Plusargs: +params=FILE (default model/nominal.params), +verbose (one line
 // for each conversion of the convert task). The parameter file must hold no
@@ -43,13 +48,13 @@ module paucap_tb;
   logic [6:0] weight = 7'd62;
   logic [5:0] offset = 6'd0;
   logic       cmp;
-  logic       az, exc, test, ped, lclk, done;
+  logic       az, bh, exc, test, ped, lclk, done;
   logic [3:0] bc;
   logic [5:0] bf;
   logic [9:0] code;
 
   paucap_ctrl  ctrl (.*);
-  paucap_model core (.az, .exc, .test, .ped, .bc, .bf, .lclk, .cmp);
+  paucap_model core (.az, .bh, .exc, .test, .ped, .bc, .bf, .lclk, .cmp);
 
   always #(T / 2) clk = ~clk;
 
@@ -158,6 +163,49 @@ module paucap_tb;
   end
   always @(posedge az) t_close = $realtime;
 
+  // the chain's bias hold: it samples its reference while the switch is
+  // closed and holds it through the conversion. It rises with the switch
+  // closing, falls at least half a clock before the switch opens, and only
+  // after the switch has been closed for a clock.
+  realtime t_az_rise = -1.0;           // last rise of az, with rst_n high or not
+  realtime t_bh_rise = -1.0, t_bh_fall = -1.0, t_bh_edge = -1.0;
+  realtime bh_high_for = -1.0;         // last time bh was high between two openings
+  int      n_bh_fall = 0;              // falls of bh while rst_n high
+
+  always @(posedge az) t_az_rise = $realtime;
+  always @(posedge bh) t_bh_rise = $realtime;
+
+  always @(posedge az) if (rst_n === 1'b1) begin
+    #1 check(bh === 1'b1 && t_bh_rise == t_az_rise,
+             $sformatf("switch closed without bh rising with it (bh %b, rose at %0.1f ns)", bh, t_bh_rise));
+  end
+  always @(posedge bh) if (rst_n === 1'b1) begin
+    #1 check(az === 1'b1 && t_az_rise == t_bh_rise,
+             $sformatf("bh rose without the switch closing with it (az %b, closed at %0.1f ns)", az, t_az_rise));
+  end
+  always @(negedge bh) if (rst_n === 1'b1) begin
+    t_bh_fall = $realtime;
+    n_bh_fall++;
+    bh_high_for = t_bh_fall - t_bh_rise;
+    check(az === 1'b1 && t_bh_fall - t_az_rise >= T,
+          $sformatf("bh fell %0.1f ns after the switch closed (az %b), expected at least a clock", t_bh_fall - t_az_rise, az));
+  end
+  // at every opening of the switch: bh fell half a clock before, or earlier, in this closure
+  always @(negedge az) if (rst_n === 1'b1) begin
+    check(bh === 1'b0 && t_bh_fall > t_az_rise && $realtime - t_bh_fall >= T / 2,
+          $sformatf("switch opened %0.1f ns after bh fell (bh %b), expected at least half a clock", $realtime - t_bh_fall, bh));
+  end
+  // no pulse of bh under half a clock while rst_n is high
+  always @(bh) begin
+    if (rst_n === 1'b1 && t_bh_edge >= 0.0)
+      check($realtime - t_bh_edge >= T / 2, $sformatf("bh moved %0.1f ns after its last edge", $realtime - t_bh_edge));
+    t_bh_edge = $realtime;
+  end
+  // high through the 16-clock reset after rst_n: up to the edge that ends it
+  always @(clk) if (rst_n === 1'b1 && edges < 16) begin
+    #1 if (rst_n === 1'b1 && edges < 16) check(bh === 1'b1, $sformatf("bh low %0d clocks into the reset after rst_n", edges));
+  end
+
   // the pedestal falls in every mode half a clock after the opening: the excitation step
   always @(negedge ped) if (rst_n === 1'b1) begin
     t_step = $realtime;
@@ -212,9 +260,9 @@ module paucap_tb;
 
   // while rst_n is low every output sits in its reset state, at every clock edge
   task automatic check_reset_state(input string where);
-    check(az && exc && test && ped && bc == 4'd0 && bf == 6'd0 && !lclk && code == 10'd0 && !done,
-          $sformatf("%s: az %b exc %b test %b ped %b bc %b bf %b lclk %b code %0d done %b",
-                    where, az, exc, test, ped, bc, bf, lclk, code, done));
+    check(az && bh && exc && test && ped && bc == 4'd0 && bf == 6'd0 && !lclk && code == 10'd0 && !done,
+          $sformatf("%s: az %b bh %b exc %b test %b ped %b bc %b bf %b lclk %b code %0d done %b",
+                    where, az, bh, exc, test, ped, bc, bf, lclk, code, done));
   endtask
   always @(clk) if (rst_n === 1'b0) begin
     #1 if (rst_n === 1'b0) check_reset_state("rst_n low");
@@ -239,7 +287,7 @@ module paucap_tb;
   int clamped_low = 0, clamped_high = 0;
 
   task automatic convert(input logic [1:0] m, input real cs, input real cp, input string what);
-    int e, c, f, fires;
+    int e, c, f, fires, bh_falls;
     realtime t_take;
     bit seen;
     core.c_s = cs;
@@ -252,12 +300,14 @@ module paucap_tb;
     start = 1'b1;
     @(posedge clk);
     t_take = $realtime;
+    bh_falls = n_bh_fall;
     @(negedge clk);
     start = 1'b0;
     mode  = ~m;                        // a mode change after the start edge waits for the next
     wait_done(20, seen);
     conversions++;
     fires = n_fire;
+    bh_falls = n_bh_fall - bh_falls;
     if (verbose) $display("conversion %s mode %b C_S %0.4f pF C_P %0.2f pF weight %0d offset %0d: code %0d expected %0d",
                           what, m, cs * 1e12, cp * 1e12, weight, offset, code, e);
     check(seen, $sformatf("%s: no done within 20 clocks", what));
@@ -269,6 +319,7 @@ module paucap_tb;
           $sformatf("%s: done %0.0f ns after the start edge in mode %b, expected %0d clocks",
                     what, t_done - t_take, m, is_measure(m) ? 11 : 15));
     check(fires == (is_measure(m) ? 6 : 10), $sformatf("%s: latch fired %0d times in mode %b", what, fires, m));
+    check(bh_falls == 1 && t_bh_fall > t_take, $sformatf("%s: bh fell %0d times in the conversion, expected once", what, bh_falls));
     if (m == 2'b00 && c * int'(weight) + f - int'(offset) < 0) clamped_low++;
     if (m == 2'b00 && c * int'(weight) + f - int'(offset) > 1023) clamped_high++;
   endtask
@@ -332,6 +383,7 @@ module paucap_tb;
     real cs, cp, x;
     real cps [3];
     real dv [4];
+    realtime bh_sample;
     int at [4];
     int z, t, c, f, seed, ws[6], os[6];
     bit seen;
@@ -486,8 +538,11 @@ module paucap_tb;
         check(seen && code == 10'(e), $sformatf("back-to-back %0d: code %0d, expected %0d", n, code, e));
         if (t_prev >= 0.0)
           check(t_done - t_prev == 16 * T, $sformatf("back-to-back: %0.0f ns between done pulses, expected 16 clocks", t_done - t_prev));
-        if (n > 0)
+        if (n > 0) begin
           check(closed_for == 2.5 * T, $sformatf("back-to-back: switch closed %0.0f ns, expected 2.5 clocks", closed_for));
+          check(bh_high_for >= T, $sformatf("back-to-back: bh high %0.0f ns, expected at least a clock", bh_high_for));
+          bh_sample = bh_high_for;
+        end
         t_prev = t_done;
       end
       @(negedge clk);                  // start falls before the edge after the last done
@@ -549,6 +604,9 @@ module paucap_tb;
       convert(m, cs, cp, $sformatf("second after rst_n %0d half clocks in", h));
     end
 
+    // the model counts every opening of the switch with bh still high
+    check(core.bh_late == 0, $sformatf("the model saw the switch open %0d times with bh high", core.bh_late));
+    $display("bh_sample_clocks = %0.1f", bh_sample / T);
     $display("conversions = %0d", conversions);
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);

@@ -15,8 +15,8 @@
 // clocks, so every run takes the same 374 samples.
 //
 // The switch and the plates sit on the outputs, so every output must be known
-// as soon as rst_n is low. The outputs (az exc test ped bc bf lclk code done,
-// 26 bits) are sampled 1 ps after rst_n first falls, then 1 ns after every
+// as soon as rst_n is low. The outputs (az bh exc test ped bc bf lclk code
+// done, 27 bits) are sampled 1 ps after rst_n first falls, then 1 ns after every
 // clock edge, rising and falling, to the end of the run; the sample count
 // includes every sample while rst_n is low. Each sample is one check.
 //
@@ -41,14 +41,14 @@ module reset_tb;
   logic [6:0] weight;
   logic [5:0] offset;
   logic       cmp;
-  logic       az, exc, test, ped, lclk, done;
+  logic       az, bh, exc, test, ped, lclk, done;
   logic [3:0] bc;
   logic [5:0] bf;
   logic [9:0] code;
 
   paucap_ctrl dut (.*);
 
-  wire [25:0] outs = {az, exc, test, ped, bc, bf, lclk, code, done};
+  wire [26:0] outs = {az, bh, exc, test, ped, bc, bf, lclk, code, done};
 
   int  x_outputs = 0;
   int  checks = 0;
@@ -69,14 +69,14 @@ module reset_tb;
   always @(posedge lclk) cmp = (62.0 * bc + bf) > (exc ? 0.0 : sensor) + (test ? 0.0 : 62.2) + 0.5;
 
   task automatic sample();
-    logic [25:0] other, differ;
+    logic [26:0] other, differ;
     checks++;
     differ = '0;
     for (int r = 0; r < nref; r++) begin
       if ($fscanf(refs[r], "%b\n", other) != 1) $fatal(1, "reset_tb: trace %0d ends before sample %0d", r, checks);
-      for (int k = 0; k < 26; k++) if (other[k] !== outs[k]) differ[k] = 1'b1;
+      for (int k = 0; k < 27; k++) if (other[k] !== outs[k]) differ[k] = 1'b1;
     end
-    for (int k = 0; k < 26; k++) if ($isunknown(outs[k]) || differ[k]) x_outputs++;
+    for (int k = 0; k < 27; k++) if ($isunknown(outs[k]) || differ[k]) x_outputs++;
     if (trace != 0) $fdisplay(trace, "%b", outs);
   endtask
 
@@ -168,7 +168,7 @@ module reset_tb;
       if (x_outputs == 0) $fatal(1, "reset_tb: the run proved nothing");
     end
     for (int r = 0; r < nref; r++) begin
-      logic [25:0] other;
+      logic [26:0] other;
       if ($fscanf(refs[r], "%b\n", other) == 1) $fatal(1, "reset_tb: trace %0d is longer than this run", r);
     end
     if (trace != 0) begin
