@@ -16,10 +16,12 @@ Paucap chain_out_cm: common mode of the chain's outputs at the latch
 Vdd vsup 0 {vdd}
 Rdd vsup vdda 1
 Ven en 0 {vdd}
+* bias sampled, as in reset: every held gate has its DC path
+Vbh bh 0 {vdd}
 Lfb i1c vxc 1e6
-Xcc vdda 0 en vxc i1c o4c o5c chain
+Xcc vdda 0 en bh vxc i1c o4c o5c chain
 Vsw vx 0 0.4
-Xch vdda 0 en vx i1o out4 out5 chain
+Xch vdda 0 en bh vx i1o out4 out5 chain
 XL4 0 out4 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
 XL5 0 out5 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
 XW4 out4 0 cparasitic c=18f

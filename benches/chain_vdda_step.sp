@@ -17,15 +17,18 @@ XN2 out n1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 .ends
 
 * vdda steps by dstep at 10 us; en comes from the logic rail, which stays put.
+* The bias hold opens at 9.5 us, as before a conversion, so the step meets the
+* held gates.
 * I1 is held closed on a small capacitor, so vx follows V_M1 within tens of
 * ns and its change is the trip point's. The figure is the worst change from
 * 0.5 us to 16 us after the step, over the step.
 Vdd vsup 0 PWL(0 0 0.2u {vdd} 10u {vdd} 10.01u {vdd + dstep})
 Rdd vsup vdda 1
 Ven en 0 PWL(0 0 0.2u {vdd})
+Vbh bh 0 PWL(0 0 0.2u {vdd} 9.5u {vdd} 9.502u 0)
 Vazi azi 0 {vdd}
 Xdr vdda 0 azi az drv
-Xch vdda 0 en vx i1o o4 o5 chain
+Xch vdda 0 en bh vx i1o o4 o5 chain
 Xsw vdda 0 az vx i1o azsw
 Cin vx 0 2p
 XL4 0 o4 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
