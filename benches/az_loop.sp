@@ -37,14 +37,14 @@ Vaz az 0 {vdd}
 Vac ac 0 0 ac 1
 
 * least C_IN: arrays only, C_S = C_P = 0
-XchA vdda 0 en ga ia o4a o5a chain
+XchA vdda 0 en ga ia o4a o5a chain_held
 XswA vdda 0 az vxa ia azsw
 XcinA vxa 0 vdda cin_onchip
 LbA vxa ga 1e9
 CiA ac ga 1
 
 * largest C_IN: plus C_S (R_s 1 kOhm to exc, at vdda in reset) and C_P
-XchB vdda 0 en gb ib o4b o5b chain
+XchB vdda 0 en gb ib o4b o5b chain_held
 XswB vdda 0 az vxb ib azsw
 XcinB vxb 0 vdda cin_onchip
 CsB vxb sb 15.9p

@@ -30,15 +30,18 @@ Vdd vsup 0 {vdd}
 Rdd vsup vdda 1
 Ven en 0 {vdd}
 Vaz azin 0 PWL(0 {vdd} 3u {vdd} 3.002u 0)
+* The bias hold opens before the step at 1 us, so the settling is that of the
+* last 1.5 clocks of a reset, held bias and both inputs driven.
+Vbh bh 0 PWL(0 {vdd} 0.9u {vdd} 0.902u 0)
 Xdrv vdda 0 azin az drv
 
 * least C_IN: arrays only
-XchA vdda 0 en vxa ia o4a o5a chain
+XchA vdda 0 en bh vxa ia o4a o5a chain
 XswA vdda 0 az vxa ia azsw
 XcinA vxa 0 vdda cin_onchip
 CcA vxa stpa 1p
 * largest C_IN: plus C_S (1 kOhm to exc, held at vdda) and C_P
-XchB vdda 0 en vxb ib o4b o5b chain
+XchB vdda 0 en bh vxb ib o4b o5b chain
 XswB vdda 0 az vxb ib azsw
 XcinB vxb 0 vdda cin_onchip
 CsB vxb sb 15.9p

@@ -93,8 +93,8 @@ def units_deck(conditions):
               "XF vref 0 vx gb5 gb4 gb3 gb2 gb1 gb0 gped cdac_fine",
               f".include {ROOT / 'spice' / 'cdac_coarse.spice'}",
               "XC vref 0 vx gc3 gc2 gc1 gc0 cdac_coarse", "XT vref 0 vx gtest ccoarse_unit",
-              "XAZ vdda 0 az vx i1o azsw", "XCH vdda 0 en vx i1o out4 out5 chain",
-              "XL vdda 0 0 out4 out5 cmpl latch"]
+              "XAZ vdda 0 az vx i1o azsw", f".include {ROOT / 'benches' / 'chain_held.inc'}",
+              "XCH vdda 0 en vx i1o out4 out5 chain_held", "XL vdda 0 0 out4 out5 cmpl latch"]
     stop = T_TOP + T_STEP
     control = [".control", "save v(q) v(vref)", f"tran 2n {stop:.6g}"]
     # leakage slope from two quiet windows before the first step
@@ -119,8 +119,8 @@ def leak_deck(conditions):
     lines = header_lines(conditions, "model block run: current drawn from V_X, switch open")
     lines += ["Vdda vdas 0 {vdd}", "Rdda vdas vdda 1", "Ven en 0 {vdd}", "Vaz az 0 0",
               "Vx vxs 0 0.5", "Vmx vxs vx 0",
-              "XAZ vdda 0 az vx i1o azsw", "XCH vdda 0 en vx i1o out4 out5 chain",
-              "XL vdda 0 0 out4 out5 cmpl latch"]
+              "XAZ vdda 0 az vx i1o azsw", f".include {ROOT / 'benches' / 'chain_held.inc'}",
+              "XCH vdda 0 en vx i1o out4 out5 chain_held", "XL vdda 0 0 out4 out5 cmpl latch"]
     points = level_points(conditions)
     # 1 mV steps: the chain's gain is too high for a coarse continuation
     control = [".control", "save i(vmx)", f"dc vx {points[0]:.6g} {points[-1] + 2e-3:.6g} 1m"]
@@ -153,7 +153,9 @@ def vx_deck(conditions):
               f"Cs vx sp {C_SENSE:g}", "Rs sp vref 1k", f"Cp vx 0 {C_PAR:g}",
               f"Vr r 0 {pwl([(0, 0), (T_RAMP, 0), (T_LOW, -RAMP), (T_HIGH, RAMP), (T_END, -RAMP)])}",
               "Cc r vx 1p",
-              "XAZ vdda 0 az vx i1o azsw", "XCH vdda 0 en vx i1o out4 out5 chain",
+              # the bias hold opens half a clock before the switch, as after the long reset
+              f"Vbh bh 0 {pwl([(0, vddd), (T_OPEN - 0.5e-6, vddd), (T_OPEN - 0.5e-6 + EDGE, 0)])}",
+              "XAZ vdda 0 az vx i1o azsw", "XCH vdda 0 en bh vx i1o out4 out5 chain",
               "XL vdda 0 0 out4 out5 cmpl latch"]
     control = [".control", "save v(vx) v(out4) v(out5)", f"tran 2n {T_END:.6g}"]
     control += window("vm1", T_OPEN - 0.1e-6, T_OPEN - 0.05e-6, "v(vx)")

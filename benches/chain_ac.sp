@@ -5,6 +5,7 @@ Paucap chain_ac: I1 trip point, gain, transconductance and time constant
 .param vdd=1.2
 .param csh=1e-18
 .include $ROOT/build/xschem/chain.spice
+.include $ROOT/benches/chain_held.inc
 .include $ROOT/build/xschem/azsw.spice
 .option rshunt=1e12
 
@@ -23,10 +24,12 @@ Xdo vdda 0 azlo azo drv
 Vazc azhi 0 {vdd}
 Xdc vdda 0 azhi azc drv
 
-* open loop: I1 driven at its trip point, switch open on i1o
+* open loop: I1 driven at its trip point, switch open on i1o. The bias holds
+* are open (chain_held.inc): below about 100 Hz the held gates follow their
+* replicas, so gain and gm are read at 10 kHz and 100 kHz.
 Vb vb 0 0.4 ac 1
 Rb vb vx 1k
-Xch vdda 0 en vx i1o o4 o5 chain
+Xch vdda 0 en vx i1o o4 o5 chain_held
 Xsw vdda 0 azo vx i1o azsw
 Vsh i1o ish 0
 Csh ish 0 {csh}
@@ -39,7 +42,7 @@ set num_threads=1
 * operating point next to the threshold)
 dc vb 0.25 0.65 5u
 let d1 = v(i1o) - v(vx)
-let d2 = v(xch.o2) - v(i1o)
+let d2 = v(xch.xc.o2) - v(i1o)
 meas dc vm when d1=0
 meas dc vt2 when d2=0
 meas dc vm2 find v(i1o) when d2=0
@@ -62,10 +65,10 @@ set offl = "$&offl"
 alter vb dc=$vac
 ac dec 40 10 10g
 let a = mag(v(i1o)/v(vx))
-meas ac a0 find a at=10
+meas ac a0 find a at=10k
 let a3 = a0/sqrt(2)
-meas ac f3 when a=a3 fall=1
-meas ac fu when a=1 fall=1
+meas ac f3 when a=a3 fall=1 from=10k
+meas ac fu when a=1 fall=1 from=10k
 set a0 = "$&a0"
 set f3 = "$&f3"
 set fu = "$&fu"
@@ -76,7 +79,7 @@ reset
 alter vb dc=$vac
 ac dec 10 10 10meg
 let g = mag(i(vsh)/v(vx))
-meas ac gm find g at=100
+meas ac gm find g at=100k
 meas ac gmb find g at=3meg
 set gm = "$&gm"
 set gmb = "$&gmb"

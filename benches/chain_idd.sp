@@ -26,7 +26,7 @@ Vaz azi 0 {vdd}
 Xdaz vdda 0 azi az drv
 
 * reset state: I1 closed on 50 pF, the point of highest current
-Xch vddc 0 en vx i1o o4 o5 chain
+Xch vddc 0 en en vx i1o o4 o5 chain
 Xsw vdda 0 az vx i1o azsw
 Cin vx 0 50p
 XL4 0 o4 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
@@ -40,7 +40,7 @@ Rdc2 supc2 vddc2 1
 Vddd vddd 0 1.08
 Veni2 eni2 0 PWL(0 1.08 4u 1.08 4.002u 0)
 Xden2 vddd 0 eni2 en2 drv
-Xch2 vddc2 0 en2 vx2 i1o2 o42 o52 chain
+Xch2 vddc2 0 en2 en2 vx2 i1o2 o42 o52 chain
 Xsw2 vdda 0 az vx2 i1o2 azsw
 Cin2 vx2 0 50p
 XL42 0 o42 0 0 sg13_lv_nmos w=4u l=0.13u ng=2

@@ -17,6 +17,7 @@ Paucap chain_noise: input noise at 52 pF through the auto-zero, a .noise estimat
 * start at 0.1 Hz changes nothing.
 .param vdd=1.2
 .include $ROOT/build/xschem/chain.spice
+.include $ROOT/benches/chain_held.inc
 .include $ROOT/build/xschem/azsw.spice
 
 * At ss, -40 C the closed switch is below its threshold (vdda - V_M1 = 0.52 V)
@@ -41,7 +42,7 @@ Xdc vdda 0 azhi azc drv
 
 * reset: the switch closes I1 on 52 pF; vs in series with I1's input stands
 * for its input noise, so V_X = -H v_s
-Xchc vdda 0 en vxp ic o4c o5c chain
+Xchc vdda 0 en vxp ic o4c o5c chain_held
 Vs vxp vxc 0 ac 1
 Xswc vdda 0 azc vxc ic azsw
 Cin vxc 0 52p
@@ -52,7 +53,7 @@ CL5c o5c 0 20f
 * 1 MOhm, 1 F (corner 0.2 uHz) hold vx at I1's own auto-zeroed point in DC
 * only, whatever this copy's offset, and load i1o with nothing; vb is the AC
 * input on top of it
-Xch vdda 0 en vx i1o o4 o5 chain
+Xch vdda 0 en vx i1o o4 o5 chain_held
 Xsw vdda 0 azo vx i1o azsw
 Ef fo 0 i1o 0 1
 Rf fo vf 1meg noisy=0

@@ -26,12 +26,14 @@ Ven en 0 PWL(0 0 0.2u {vdd})
 * (inj, a fixed offset that the converter's trim removes) is measured first
 * and taken out of the last step, so the step is 0.1 LSB from the threshold.
 Vazi azi 0 PWL(0 {vdd} 16u {vdd} 16.002u 0)
+* the bias hold opens 1.5 clocks before the switch, as the logic does
+Vbh bh 0 PWL(0 0 0.2u {vdd} 14.5u {vdd} 14.502u 0)
 Xdr vdda 0 azi az drv
 Cin vx 0 {cin - 1p}
 Cdac vx dac 1p
 Vdac dac 0 PWL(0 0 16.5u 0 16.502u {prev*20m*cin/1p} 17.5u {prev*20m*cin/1p}
 + 17.502u {pol*1.6e-3*vdd - inj*cin/1p})
-Xch vdda 0 en vx i1o o4 o5 chain
+Xch vdda 0 en bh vx i1o o4 o5 chain
 Xsw vdda 0 az vx i1o azsw
 * latch input pair and wire on each output
 XL4 0 o4 0 0 sg13_lv_nmos w=4u l=0.13u ng=2

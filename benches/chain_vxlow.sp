@@ -5,6 +5,7 @@ Paucap chain_vxlow: charge leaving vx held below vss
 .param vdd=1.2
 .param vi=0
 .include $ROOT/build/xschem/chain.spice
+.include $ROOT/benches/chain_held.inc
 .include $ROOT/build/xschem/azsw.spice
 .option method=gear reltol=1e-4
 
@@ -26,7 +27,7 @@ Vx vxs 0 -0.05
 Vmx vxs vx 0
 Vmc vx vxc 0
 Vms vx vxw 0
-Xch vdda 0 en vxc i1o o4 o5 chain
+Xch vdda 0 en vxc i1o o4 o5 chain_held
 Xsw vdda 0 az vxw i1o azsw
 Vi vis 0 {vi}
 Ri vis i1o 100

@@ -188,7 +188,7 @@ C {lab_pin.sym} 800 -580 0 0 {name=l108 sig_type=std_logic lab=vbr}
 C {lab_pin.sym} 840 -550 2 0 {name=l109 sig_type=std_logic lab=vcn1}
 C {lab_pin.sym} 840 -580 2 0 {name=l110 sig_type=std_logic lab=vdda}
 T {one unit} 930 -590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 -460 0 0 {name=MDCN w=0.6u l=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 -460 0 0 {name=MDCN w=0.4u l=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 840 -490 2 0 {name=l111 sig_type=std_logic lab=vcn1}
 C {lab_pin.sym} 800 -460 0 0 {name=l112 sig_type=std_logic lab=vcn1}
 C {lab_pin.sym} 840 -430 2 0 {name=l113 sig_type=std_logic lab=vss}
@@ -352,12 +352,12 @@ C {lab_pin.sym} 2520 -370 2 0 {name=l213 sig_type=std_logic lab=i1o}
 C {lab_pin.sym} 2520 -310 2 0 {name=l214 sig_type=std_logic lab=sl}
 T {1.1 MOhm: bounds A0 and the time constant} 2610 -350 0 0 0.2 0.2 {}
 T {I2} 2960 -1140 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3060 -1060 0 0 {name=MH2 w=11u l=1u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3060 -1060 0 0 {name=MH2 w=24u l=1u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3080 -1090 2 0 {name=l215 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 3040 -1060 0 0 {name=l216 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 3080 -1030 2 0 {name=l217 sig_type=std_logic lab=a2}
 C {lab_pin.sym} 3080 -1060 2 0 {name=l218 sig_type=std_logic lab=vdda}
-T {header: I_M2 about 1.4 uA} 3170 -1070 0 0 0.2 0.2 {}
+T {header, 6 units: I_M2 about 3.2 uA} 3170 -1070 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3060 -940 0 0 {name=MP2 w=4u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3080 -970 2 0 {name=l219 sig_type=std_logic lab=a2}
 C {lab_pin.sym} 3040 -940 0 0 {name=l220 sig_type=std_logic lab=i1o}
@@ -376,19 +376,19 @@ C {lab_pin.sym} 3040 -700 0 0 {name=l228 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 3080 -670 2 0 {name=l229 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 3080 -700 2 0 {name=l230 sig_type=std_logic lab=vss}
 T {cascode at own replica} 3170 -710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3060 -580 0 0 {name=MN2 w=0.15u l=1.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3060 -580 0 0 {name=MN2 w=0.15u l=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3080 -610 2 0 {name=l231 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 3040 -580 0 0 {name=l232 sig_type=std_logic lab=i1o}
 C {lab_pin.sym} 3080 -550 2 0 {name=l233 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3080 -580 2 0 {name=l234 sig_type=std_logic lab=vss}
-T {input: MN1's density, V_M2 = V_M1} 3170 -590 0 0 0.2 0.2 {}
+T {input: MN1's length and density, V_M2 near V_M1} 3170 -590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3060 -460 0 0 {name=MSP2 w=4u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3080 -490 2 0 {name=l235 sig_type=std_logic lab=a2}
 C {lab_pin.sym} 3040 -460 0 0 {name=l236 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 3080 -430 2 0 {name=l237 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 3080 -460 2 0 {name=l238 sig_type=std_logic lab=a2}
 T {shunt replica} 3170 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3060 -340 0 0 {name=MSN2 w=0.15u l=1.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3060 -340 0 0 {name=MSN2 w=0.15u l=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3080 -370 2 0 {name=l239 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 3040 -340 0 0 {name=l240 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 3080 -310 2 0 {name=l241 sig_type=std_logic lab=vss}
