@@ -54,12 +54,8 @@ set vac = "$&vac"
 let vd = v(vdda)[0]
 set vd = "$&vd"
 let dvm = (vm2 - vm)*1e3
-let offr = (vt2 - vm)*1e6
-* trip-point term of the C_P budget: V_X offset x 32 pF in units of 16 fF x vdda
-let offl = abs(vt2 - vm)*32e-12/(16e-15*$vd)
 set dvm = "$&dvm"
-set offr = "$&offr"
-set offl = "$&offl"
+set vm2 = "$&vm2"
 
 * open-loop gain and pole
 alter vb dc=$vac
@@ -71,6 +67,14 @@ meas ac f3 when a=a3 fall=1 from=10k
 meas ac fu when a=1 fall=1 from=10k
 set a0 = "$&a0"
 set f3 = "$&f3"
+* I2's trip point referred to V_X. Through a conversion MP1's gate rides on
+* CCP with V_X, so I1's gain there is its 10 kHz gain; the DC sweep above
+* holds that gate and shows the NMOS alone.
+let offr = ($vm2 - $vm)/a0*1e6
+* trip-point term of the C_P budget: V_X offset x 32 pF in units of 16 fF x vdda
+let offl = abs($vm2 - $vm)/a0*32e-12/(16e-15*$vd)
+set offr = "$&offr"
+set offl = "$&offl"
 set fu = "$&fu"
 
 * transconductance with i1o shorted to ground at AC

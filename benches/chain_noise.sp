@@ -13,8 +13,11 @@ Paucap chain_noise: input noise at 52 pF through the auto-zero, a .noise estimat
 * the closed-loop V_X noise. Left out: the noise of the DAC's and sensor's
 * switches, of the supply, of I2 to I5 and the latch, and of the switch
 * while it opens (not a small-signal event); I2's filtering of I1's output is
-* not applied, so I1 alone sets the decision's band. Band 1 Hz to 1 GHz; a
-* start at 0.1 Hz changes nothing.
+* not applied, so I1 alone sets the decision's band. Band 100 Hz to 1 GHz:
+* below it the weighting (2 pi f T)^2 is under 5e-5 at the last trial, and
+* the held gates' leakage (MP1's gate current, about 75 pS at typ) turns
+* MP1's gain off near 3 Hz, on a time scale of 50 ms that no conversion
+* sees; from 1 Hz the weighting took I1's gain without MP1 as its static gain.
 .param vdd=1.2
 .include $ROOT/build/xschem/chain.spice
 .include $ROOT/benches/chain_held.inc
@@ -42,7 +45,7 @@ Xdc vdda 0 azhi azc drv
 
 * reset: the switch closes I1 on 52 pF; vs in series with I1's input stands
 * for its input noise, so V_X = -H v_s
-Xchc vdda 0 en vxp ic o4c o5c chain_held
+Xchc vdda 0 en vxp ic o4c o5c chain_held lh=1e12
 Vs vxp vxc 0 ac 1
 Xswc vdda 0 azc vxc ic azsw
 Cin vxc 0 52p
@@ -53,7 +56,7 @@ CL5c o5c 0 20f
 * 1 MOhm, 1 F (corner 0.2 uHz) hold vx at I1's own auto-zeroed point in DC
 * only, whatever this copy's offset, and load i1o with nothing; vb is the AC
 * input on top of it
-Xch vdda 0 en vx i1o o4 o5 chain_held
+Xch vdda 0 en vx i1o o4 o5 chain_held lh=1e12
 Xsw vdda 0 azo vx i1o azsw
 Ef fo 0 i1o 0 1
 Rf fo vf 1meg noisy=0

@@ -181,7 +181,7 @@ C {lab_pin.sym} 840 -730 2 0 {name=l103 sig_type=std_logic lab=nr}
 C {lab_pin.sym} 800 -700 0 0 {name=l104 sig_type=std_logic lab=sr}
 C {lab_pin.sym} 840 -670 2 0 {name=l105 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 840 -700 2 0 {name=l106 sig_type=std_logic lab=vss}
-T {replica of MN1 at half: sr follows V_M1} 930 -710 0 0 0.2 0.2 {}
+T {replica of MN1's old finger: sr follows V_M1, 50 mV above it} 930 -710 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 820 -580 0 0 {name=MRC w=4u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 840 -610 2 0 {name=l107 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 800 -580 0 0 {name=l108 sig_type=std_logic lab=vbr}
@@ -329,12 +329,12 @@ C {lab_pin.sym} 2480 -820 0 0 {name=l198 sig_type=std_logic lab=vcn1}
 C {lab_pin.sym} 2520 -790 2 0 {name=l199 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 2520 -820 2 0 {name=l200 sig_type=std_logic lab=vss}
 T {cascode at vcn1} 2610 -830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 -700 0 0 {name=MN1 w=0.4u l=0.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 -700 0 0 {name=MN1 w=0.75u l=0.9u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 -730 2 0 {name=l201 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 2480 -700 0 0 {name=l202 sig_type=std_logic lab=vx}
 C {lab_pin.sym} 2520 -670 2 0 {name=l203 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2520 -700 2 0 {name=l204 sig_type=std_logic lab=vss}
-T {input on vx: sets V_M1, 0.24 um^2 for leakage} 2610 -710 0 0 0.2 0.2 {}
+T {input on vx: sets V_M1 near 0.5 V at fast, 40 mV lower at slow than 0.4u/0.6u: the switch's gate drive} 2610 -710 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -580 0 0 {name=MRL w=4u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2520 -610 2 0 {name=l205 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 2480 -580 0 0 {name=l206 sig_type=std_logic lab=vbr}
@@ -352,12 +352,12 @@ C {lab_pin.sym} 2520 -370 2 0 {name=l213 sig_type=std_logic lab=i1o}
 C {lab_pin.sym} 2520 -310 2 0 {name=l214 sig_type=std_logic lab=sl}
 T {1.1 MOhm: bounds A0 and the time constant} 2610 -350 0 0 0.2 0.2 {}
 T {I2} 2960 -1140 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3060 -1060 0 0 {name=MH2 w=24u l=1u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3060 -1060 0 0 {name=MH2 w=20u l=1u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3080 -1090 2 0 {name=l215 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 3040 -1060 0 0 {name=l216 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 3080 -1030 2 0 {name=l217 sig_type=std_logic lab=a2}
 C {lab_pin.sym} 3080 -1060 2 0 {name=l218 sig_type=std_logic lab=vdda}
-T {header, 6 units: I_M2 about 3.2 uA} 3170 -1070 0 0 0.2 0.2 {}
+T {header, 5 units: I_M2 near MN1's current per finger} 3170 -1070 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3060 -940 0 0 {name=MP2 w=4u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3080 -970 2 0 {name=l219 sig_type=std_logic lab=a2}
 C {lab_pin.sym} 3040 -940 0 0 {name=l220 sig_type=std_logic lab=i1o}
@@ -376,19 +376,19 @@ C {lab_pin.sym} 3040 -700 0 0 {name=l228 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 3080 -670 2 0 {name=l229 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 3080 -700 2 0 {name=l230 sig_type=std_logic lab=vss}
 T {cascode at own replica} 3170 -710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3060 -580 0 0 {name=MN2 w=0.15u l=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3060 -580 0 0 {name=MN2 w=0.25u l=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3080 -610 2 0 {name=l231 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 3040 -580 0 0 {name=l232 sig_type=std_logic lab=i1o}
 C {lab_pin.sym} 3080 -550 2 0 {name=l233 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3080 -580 2 0 {name=l234 sig_type=std_logic lab=vss}
-T {input: MN1's length and density, V_M2 near V_M1} 3170 -590 0 0 0.2 0.2 {}
+T {input: one finger of MN1 at its current, V_M2 near V_M1} 3170 -590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3060 -460 0 0 {name=MSP2 w=4u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3080 -490 2 0 {name=l235 sig_type=std_logic lab=a2}
 C {lab_pin.sym} 3040 -460 0 0 {name=l236 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 3080 -430 2 0 {name=l237 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 3080 -460 2 0 {name=l238 sig_type=std_logic lab=a2}
 T {shunt replica} 3170 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3060 -340 0 0 {name=MSN2 w=0.15u l=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3060 -340 0 0 {name=MSN2 w=0.25u l=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3080 -370 2 0 {name=l239 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 3040 -340 0 0 {name=l240 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 3080 -310 2 0 {name=l241 sig_type=std_logic lab=vss}
