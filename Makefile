@@ -37,11 +37,15 @@ DRAWN   = $(patsubst layout/%.tcl,%,$(filter-out layout/common.tcl,$(wildcard la
 .PHONY: layout
 layout: $(DRAWN:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.tcl $(wildcard layout/common.tcl)
+# Magic writes rhigh without nSD: tools/gds_rhigh_nsd.py adds it
+build/layout/%.gds: layout/%.tcl $(wildcard layout/common.tcl) tools/gds_rhigh_nsd.py
 	mkdir -p build/layout
+	rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null \
 	  || { tail -20 $*.log; exit 1; }
 	@test -s $@ || { echo "layout of $* wrote no GDS"; tail -20 build/layout/$*.log; exit 1; }
+	klayout -zz -r tools/gds_rhigh_nsd.py -rd gds=$@ >> build/layout/$*.log 2>&1 \
+	  || { tail -5 build/layout/$*.log; exit 1; }
 
 # logic for ngspice's d_cosim (Icarus)
 .PHONY: cosim

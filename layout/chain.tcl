@@ -2,48 +2,58 @@
 # chain.tcl : amplifier chain layout, written to chain.gds
 # ============================================================================
 # Floorplan, bottom to top:
+#   RISO and RREF, snakes of horizontal legs
 #   c3  NMOS source and drain tracks (metal3)
 #   substrate tap strip
 #   NMOS row, gate contacts up
 #   c2n NMOS gate tracks
-#   vx between two vss shields
+#   vx between two vss shields, then vgp
 #   c2p PMOS gate tracks
 #   PMOS row, gate contacts down, one n-well for each bulk net
 #   n-well tap strips
 #   c1  PMOS source and drain tracks
-#   the two bias MIM capacitors, RISO's legs beside them
-# RREF stands as a snake of vertical legs right of the rows. Every
-# terminal reaches its channel on a vertical metal2 stub and a via2; nets in
-# more than one channel are joined by vertical metal4 straps. vx is one
-# metal3 track: MP1's gate stubs come down to it, MN1's come up. The rows,
-# channels, stubs and straps are common.tcl's.
+#   RL, the bias and hold MIM capacitors, RSH
+# CCP stands left of it all: vx and vgp leave it on short stacks at its right
+# edge, straight onto their tracks, and I1 is the first stage of the rows,
+# next to CCP and I2. Every terminal reaches its channel on a vertical metal2
+# stub and a via2; nets in more than one channel are joined by vertical metal4
+# straps. The stubs and straps are recorded first and each channel's tracks
+# packed from them (pack_tracks), so the track order follows the devices.
+# The rows, channels, stubs and straps are common.tcl's.
 
 source [file join [file dirname [info script]] common.tcl]
 
 set cell chain
 
-# ---- Tracks
-# Each channel is a list of rows, bottom first; nets on one row must not
-# overlap. NAME.k is one more track of supply NAME.
-
-set tracks [dict create \
-  c3  {vss {enb se vcp1 i1o o2 o3 out4 out5} {ena sx vcp n2 n3 n4 n5} \
-       {ng s1 s2 s3 s4 s5} {vbr n1} ns} \
-  c2n {{en ena ng vcp1 s1 s2 o2 o3 out4} {enb sx vcp i1o s3 s4 s5} vss.1} \
-  c2p {vx vss.2 {en vbr vcp1 s2 o3 out4} {enb vbp s1 i1o o2 s4 s5} \
-       {ena vcp} {vss s3}} \
-  c1  {{enb ena sx ng vcp1 i1o o2 o3 out4 out5} {vbr p1 p2 p3 p4 p5} \
-       {vbp s1 s2 s3 s4 s5} vcp a1 a2 a3 a4 a5 vdda}]
+# ---- Channels
+# Rows of tracks each channel holds once packed; the script stops if the
+# packing needs another number. Fixed rows: vss at the foot of c3 with vgp's
+# short track beside it; vss.1 on top of c2n, then vx, vss.2 and vgp at the
+# foot of c2p, so vx runs between two vss shields; vdda on top of c1. NAME.k
+# is one more track of supply NAME.
 
 set pitch 0.48
-# vx is one track, at the foot of the PMOS gate channel
+set nrows [dict create c3 8 c2n 7 c2p 7 c1 10]
+set fixed [dict create \
+  c3  {{{vss} {vgp}} {}} \
+  c2n {{} {vss.1}} \
+  c2p {{{vx} {vss.2} {vgp}} {}} \
+  c1  {{} {vdda}}]
+set tracks [dict create]
+dict for {c n} $nrows {
+  lassign [dict get $fixed $c] below above
+  set free [expr {$n - [llength $below] - [llength $above]}]
+  dict set tracks $c [concat $below [lrepeat $free {}] $above]
+}
+# vx has one track, at the foot of the PMOS gate channel
 set one_track [dict create vx c2p]
 
 # ---- Rows and channels, bottom to top
+# The NMOS row is 9.3 um high for MNCR's single 8 um finger.
 
 set c3_0     1.00
 set ptap_y   [expr {$c3_0 + [chan_height c3] + 0.30}]
-set nrow_top [expr {$ptap_y + 0.44 + 6.30}]
+set nrow_top [expr {$ptap_y + 0.44 + 9.30}]
 set c2n_0    [expr {$nrow_top + 0.80}]
 set c2p_0    [expr {$c2n_0 + [chan_height c2n]}]
 set prow_y   [expr {$c2p_0 + [chan_height c2p] + 0.50}]
@@ -60,14 +70,61 @@ set rows [dict create \
   n [dict create type n y $nrow_top edge top    gate up   bar 0]]
 set gap 0.30
 gencell_warmup $cell
+set defer 1
+
+# ---- CCP, left of the rows
+# Its top plate (vx) comes down through a TopMetal1 tab and a TopVia1 stack
+# onto vx's track; its bottom plate (vgp) reaches the vgp tracks of c2p (MP1's
+# gates) and c3 (MSW2) through Metal5 tabs, each 0.7 um above its track.
+
+load $cell
+box position 0 0
+magic::gencell sg13g2::cap_cmim CCP w 52 l 52 wmax 52 lmax 52
+load $cell
+select cell CCP
+set ib [box values]
+set cch [expr {[lindex $ib 3] - [lindex $ib 1]}]
+move to 1.0um [g [expr {$c2p_0 - $cch / 2.0}]]um
+set ccp [box values]
+select clear
+set X [lindex $ccp 2]
+puts "chain: CCP at $ccp"
+# vgp, bottom plate: c2p's track (fixed row) now, c3's once packed
+proc vgp_tab {x ty} {
+  set yv [expr {$ty + 0.7}]
+  rect metal5 [expr {$x - 2.0}] [expr {$yv - 0.31}] [expr {$x + 0.31}] [expr {$yv + 0.31}]
+  via via4 $x $yv
+  rect metal4 [expr {$x - 0.15}] [expr {$ty - 0.15}] [expr {$x + 0.15}] [expr {$yv + 0.15}]
+  via via3 $x $ty
+}
+set xgp [expr {$X + 1.0}]
+vgp_tab $xgp [track_y vgp c2p]
+reach vgp c2p $xgp
+later "vgp_tab $xgp \[track_y vgp c3\]"
+reach vgp c3 $xgp
+# vx, top plate
+set xvx [expr {$X + 3.4}]
+set ty [track_y vx c2p]
+set ys [expr {$ty + 1.2}]
+rect metal6 [expr {$X - 1.5}] [expr {$ys - 1.0}] [expr {$xvx + 1.0}] [expr {$ys + 1.0}]
+rect metal5 [expr {$xvx - 0.31}] [expr {$ys - 1.0}] [expr {$xvx + 0.31}] [expr {$ys + 0.31}]
+rect via5 [expr {$xvx - 0.31}] [expr {$ys - 0.31}] [expr {$xvx + 0.31}] [expr {$ys + 0.31}]
+via via4 $xvx [expr {$ys - 0.7}]
+rect metal4 [expr {$xvx - 0.15}] [expr {$ty - 0.15}] [expr {$xvx + 0.15}] [expr {$ys - 0.55}]
+via via3 $xvx $ty
+reach vx c2p $xvx
+set blocked [list $xgp $xvx]
 
 # ---- PMOS row: one n-well island for each bulk net
 # Islands are 2.4 um apart (NW.b1, 1.8 um between wells of different nets);
-# each starts with 1.2 um for its tap strip's via. In I2-I5 the cascode
-# stands last, next to the following stage's input.
+# each starts with 1.2 um for its tap strip's via. I1 and I2-I5 come first,
+# the cascode last in each well, next to the following stage's input. MH1
+# stands beside MF's own a1 island, MRA beside the ar island of the replicas.
+# Sizes: wf (finger width), l, nf, as in the schematic's w/ng.
 
+set x0 [expr {$X + 5.0}]
 set wells {}
-set x 1.2
+set x [expr {$x0 + 1.2}]
 proc well_begin {net} {
   global x well_x well_net
   set well_x [expr {$x - 1.2}]
@@ -80,356 +137,448 @@ proc well_end {} {
   set x [expr {$x2 + 2.4 + 1.2}]
 }
 
+well_begin a1
+place MP1  p 4    0.5  8
+place MPC1 p 4    0.3  4
+well_end
+well_begin a2
+place MP2  p 4    0.5  1
+place MSP2 p 4    0.5  1
+place MPC2 p 1.5  0.2  1
+well_end
+well_begin a3
+place MP3  p 2    0.5  1
+place MSP3 p 2    0.5  3
+place MPC3 p 0.38 0.2  1
+well_end
+well_begin a4
+place MP4  p 2    0.5  1
+place MSP4 p 2    0.5  3
+place MPC4 p 0.38 0.2  1
+well_end
+well_begin a5
+place MP5  p 2    0.5  1
+place MSP5 p 2    0.5  3
+place MPC5 p 0.38 0.2  1
+well_end
 well_begin vdda
-place MXP1 p 0.15 1    1
-place MXP2 p 0.6  0.13 1
-place MOF  p 0.3  0.13 1
-place MSU  p 0.15 20   1
-place MRP1 p 4    1    1
-place MRP2 p 4    1    1
-place MBP1 p 0.5  1    1
-place MBP  p 0.5  1    1
-place MH1  p 4    1    11
-place MH2  p 3.665 1   3
+place MH2  p 4    1    6
 place MH3  p 4    1    1
 place MH4  p 4    1    1
 place MH5  p 4    1    1
+place MRL  p 4    1    1
+place MH1  p 4    1    24
 well_end
-
-# I1: input and its shunt replica interdigitated, A B A B B A B A, two
-# fingers a unit; the cascode beside them on I2's side, which keeps i1o short
 well_begin a1
-foreach {k u} {0 A 1 B 2 A 3 B 4 B 5 A 6 B 7 A} {
-  set name [expr {$u eq "A" ? "MP1_$k" : "MSP1_$k"}]
-  place $name p 4 0.5 2
-}
-place MPC1 p 3 0.2 2
+place MF   p 4    1    8
 well_end
-
-foreach k {2 3 4 5} {
-  well_begin a$k
-  if {$k == 2} {
-    place MP2  p 4 0.5 1
-    place MSP2 p 4 0.5 1
-    place MPC2 p 1.5 0.2 1
-  } else {
-    place MP$k  p 2 0.5 1
-    place MSP$k p 2 0.5 3
-    place MPC$k p 0.38 0.2 1
-  }
-  well_end
-}
+well_begin ar
+place MFR  p 4    1    1
+place MPR  p 4    0.5  1
+place MBC1 p 0.7  2    1
+well_end
+well_begin vdda
+place MRA  p 4    1    7
+place MRC  p 4    1    1
+place MRB  p 4    1    1
+place MRP1 p 4    1    1
+place MRP2 p 4    1    1
+place MBP  p 0.5  1    1
+place MOF  p 0.3  0.13 1
+place MXP1 p 0.15 1    1
+place MXP2 p 0.6  0.13 1
+place MHP1 p 0.15 1    1
+place MHP2 p 0.6  0.13 1
+place MSU  p 0.15 20   1
+well_end
 set prow_end $x
 
 # ---- NMOS row
+# Under its PMOS: MSW2 next to CCP, then I1's MN1 (vx) and cascode, I2-I5;
+# MNL under MRL; the follower's MIF, MS, MCC under MH1; the hold switches
+# under MF; the replicas' sinks under their island; the reference last.
 
-set x 1.2
+proc under {name} {
+  global x
+  set x [expr {max($x, [lindex $::devbox($name) 0])}]
+}
+set x [expr {$x0 + 1.2}]
+place MSW2 n 0.3  0.13 1
+place MN1  n 0.2  0.6  2
+under MPC1
+place MNC1 n 4    1    4
+under MP2
+place MN2  n 0.15 0.6  1
+place MSN2 n 0.15 0.6  1
+under MPC2
+place MNC2 n 2    1    1
+under MP3
+place MN3  n 0.15 0.2  1
+place MSN3 n 0.15 0.2  3
+under MPC3
+place MNC3 n 0.5  1    1
+under MP4
+place MN4  n 0.15 0.2  1
+place MSN4 n 0.15 0.2  3
+under MPC4
+place MNC4 n 0.5  1    1
+under MP5
+place MN5  n 0.15 0.2  1
+place MSN5 n 0.15 0.2  3
+under MPC5
+place MNC5 n 0.5  1    1
+under MRL
+place MNL  n 0.5  1    1
+under MH1
+place MIF  n 1    4    8
+place MS   n 2    0.5  1
+place MCC  n 5    5    1
+under MF
+place MSW3 n 0.3  0.13 1
+place MSW1 n 0.3  0.13 1
+under MFR
+place MIFR n 1    4    1
+place MIPR n 1    4    1
+place MIC1 n 1    4    1
+place MKP1 n 5    5    1
+place MDF  n 1    4    1
+place MNCR n 8    1    1
+place MNR  n 0.2  0.6  1
+place MDCN n 0.4  7    1
 place MXN1 n 0.5  0.13 1
 place MXN2 n 0.3  0.13 1
+place MHN1 n 0.5  0.13 1
+place MHN2 n 0.3  0.13 1
 place MROF n 0.3  0.13 1
 place MSE  n 0.3  0.13 1
 place MSK  n 0.3  1    1
 place MSS  n 5    0.5  2
 place MRN1 n 5    0.5  2
 place MRN2 n 5    0.5  16
-place MDP1 n 0.5  0.5  1
-place MKP1 n 5    5    1
 place MDP  n 0.5  0.5  1
 place MKP  n 5    5    1
-# I1 under its PMOS: the input and its replica interdigitated likewise, one
-# finger a unit, the cascode beside them
-set x [expr {max($x, [lindex $devbox(MP1_0) 0])}]
-foreach {k u} {0 A 1 B 2 A 3 B 4 B 5 A 6 B 7 A} {
-  set name [expr {$u eq "A" ? "MN1_$k" : "MSN1_$k"}]
-  place $name n 0.15 0.2 1
-}
-set x [expr {max($x, [lindex $devbox(MPC1) 0])}]
-place MNC1 n 4    1    2
-foreach k {2 3 4 5} {
-  set x [expr {max($x, [lindex $devbox(MP$k) 0])}]
-  if {$k == 2} {
-    place MN2  n 0.15 0.2 1
-    place MSN2 n 0.15 0.2 1
-    set x [expr {max($x, [lindex $devbox(MPC2) 0])}]
-    place MNC2 n 2    1   1
-  } else {
-    place MN$k  n 0.15 0.2 1
-    place MSN$k n 0.15 0.2 3
-    set x [expr {max($x, [lindex $devbox(MPC$k) 0])}]
-    place MNC$k n 0.5  1   1
-  }
-}
 set nrow_end $x
 
 # ---- Device wiring: D, S and G nets
-# D names the outer strips of a two-finger device, S the shared middle one:
-# i1o and p1 take the middle strips, which halves their junctions.
+# D names the outer strips of a two-finger device, S the shared middle one.
 
 set pmos {
-  MXP1 {D enb  S vdda G en}
-  MXP2 {D ena  S vdda G enb}
-  MOF  {D vbr  S vdda G ena}
-  MSU  {D sx   S vdda G vss}
-  MRP1 {D vbr  S vdda G vbr}
-  MRP2 {D ng   S vdda G vbr}
-  MBP1 {D vcp1 S vdda G vbr}
-  MBP  {D vcp  S vdda G vbr}
-  MH1  {D a1   S vdda G vbr}
+  MP1  {D p1   S a1   G vgp}
+  MPC1 {D i1o  S p1   G vcp1}
+  MP2  {D p2   S a2   G i1o}
+  MSP2 {D s2   S a2   G s2}
+  MPC2 {D o2   S p2   G vcp}
+  MP3  {D p3   S a3   G o2}
+  MSP3 {D s3   S a3   G s3}
+  MPC3 {D o3   S p3   G vcp}
+  MP4  {D p4   S a4   G o3}
+  MSP4 {D s4   S a4   G s4}
+  MPC4 {D out4 S p4   G vcp}
+  MP5  {D p5   S a5   G out4}
+  MSP5 {D s5   S a5   G s5}
+  MPC5 {D out5 S p5   G vcp}
   MH2  {D a2   S vdda G vbp}
   MH3  {D a3   S vdda G vbp}
   MH4  {D a4   S vdda G vbp}
   MH5  {D a5   S vdda G vbp}
-  MPC1 {D p1   S i1o  G vcp1}
-  MP2  {D p2   S a2   G i1o}
-  MPC2 {D o2   S p2   G vcp}
-  MSP2 {D s2   S a2   G s2}
-  MP3  {D p3   S a3   G o2}
-  MPC3 {D o3   S p3   G vcp}
-  MSP3 {D s3   S a3   G s3}
-  MP4  {D p4   S a4   G o3}
-  MPC4 {D out4 S p4   G vcp}
-  MSP4 {D s4   S a4   G s4}
-  MP5  {D p5   S a5   G out4}
-  MPC5 {D out5 S p5   G vcp}
-  MSP5 {D s5   S a5   G s5}
+  MRL  {D sl   S vdda G vbr}
+  MH1  {D a1   S vdda G vbr}
+  MF   {D x    S a1   G vfg}
+  MFR  {D fr   S ar   G fr}
+  MPR  {D pr   S ar   G pr}
+  MBC1 {D vcp1 S ar   G vcp1}
+  MRA  {D ar   S vdda G vbr}
+  MRC  {D vcn1 S vdda G vbr}
+  MRB  {D vbf  S vdda G vbr}
+  MRP1 {D vbr  S vdda G vbr}
+  MRP2 {D ng   S vdda G vbr}
+  MBP  {D vcp  S vdda G vbr}
+  MOF  {D vbr  S vdda G ena}
+  MXP1 {D enb  S vdda G en}
+  MXP2 {D ena  S vdda G enb}
+  MHP1 {D bhb  S vdda G bh}
+  MHP2 {D bha  S vdda G bhb}
+  MSU  {D sx   S vdda G vss}
 }
-foreach k {0 2 5 7} { lappend pmos MP1_$k {D a1 S p1 G vx} }
-foreach k {1 3 4 6} { lappend pmos MSP1_$k {D s1 S a1 G s1} }
 foreach {name nets} $pmos { wire $name c1 c2p $nets }
 
 set nmos {
-  MXN1 {D enb  S vss G en}
-  MXN2 {D ena  S vss G enb}
-  MROF {D ng   S vss G enb}
-  MSE  {D se   S vss G ena}
-  MSK  {D vbr  S se  G sx}
-  MSS  {D sx   S vss G ng}
-  MRN1 {D ng   S vss G ng}
-  MRN2 {D vbr  S ns  G ng}
-  MDP1 {D vcp1 S vss G vcp1}
-  MKP1 {D vss  S vss G vcp1}
-  MDP  {D vcp  S vss G vcp}
-  MKP  {D vss  S vss G vcp}
-  MNC1 {D n1   S i1o G s1}
-  MNC2 {D o2   S n2  G s2}
-  MN2  {D n2   S vss G i1o}
-  MSN2 {D s2   S vss G s2}
-  MNC3 {D o3   S n3  G s3}
-  MN3  {D n3   S vss G o2}
-  MSN3 {D s3   S vss G s3}
-  MNC4 {D out4 S n4  G s4}
-  MN4  {D n4   S vss G o3}
-  MSN4 {D s4   S vss G s4}
-  MNC5 {D out5 S n5  G s5}
-  MN5  {D n5   S vss G out4}
-  MSN5 {D s5   S vss G s5}
+  MSW2 {D pr   S vgp  G bha}
+  MN1  {D n1   S vss  G vx}
+  MNC1 {D n1   S i1o  G vcn1}
+  MN2  {D n2   S vss  G i1o}
+  MSN2 {D s2   S vss  G s2}
+  MNC2 {D o2   S n2   G s2}
+  MN3  {D n3   S vss  G o2}
+  MSN3 {D s3   S vss  G s3}
+  MNC3 {D o3   S n3   G s3}
+  MN4  {D n4   S vss  G o3}
+  MSN4 {D s4   S vss  G s4}
+  MNC4 {D out4 S n4   G s4}
+  MN5  {D n5   S vss  G out4}
+  MSN5 {D s5   S vss  G s5}
+  MNC5 {D out5 S n5   G s5}
+  MNL  {D sl   S vss  G sl}
+  MIF  {D x    S vss  G vbfh}
+  MS   {D a1   S vss  G x}
+  MCC  {D vss  S vss  G x}
+  MSW3 {D vbf  S vbfh G bha}
+  MSW1 {D fr   S vfg  G bha}
+  MIFR {D fr   S vss  G vbf}
+  MIPR {D pr   S vss  G vbf}
+  MIC1 {D vcp1 S vss  G vbf}
+  MKP1 {D vss  S vss  G vcp1}
+  MDF  {D vbf  S vss  G vbf}
+  MNCR {D sr   S nr   G vcn1}
+  MNR  {D nr   S vss  G sr}
+  MDCN {D vcn1 S vss  G vcn1}
+  MXN1 {D enb  S vss  G en}
+  MXN2 {D ena  S vss  G enb}
+  MHN1 {D bhb  S vss  G bh}
+  MHN2 {D bha  S vss  G bhb}
+  MROF {D ng   S vss  G enb}
+  MSE  {D se   S vss  G ena}
+  MSK  {D vbr  S se   G sx}
+  MSS  {D sx   S vss  G ng}
+  MRN1 {D ng   S vss  G ng}
+  MRN2 {D vbr  S ns   G ng}
+  MDP  {D vcp  S vss  G vcp}
+  MKP  {D vss  S vss  G vcp}
 }
-foreach k {0 2 5 7} { lappend nmos MN1_$k {D n1 S vss G vx} }
-foreach k {1 3 4 6} { lappend nmos MSN1_$k {D s1 S vss G s1} }
 foreach {name nets} $nmos { wire $name c3 c2n $nets }
 
+# ---- Taps
+# n-wells: each island's devices, its tap strip and the via at its left end
 
-# ---- Resistors: rppd legs in series
-# RREF stands right of the rows, RISO lies above the PMOS tracks beside the
-# capacitors
+foreach w $wells {
+  lassign $w net x1 x2
+  rect nwell $x1 [expr {$prow_y - 0.3}] $x2 [expr {$ntap_y + 0.84}]
+  tapstrip nsd nsc [expr {$x1 + 0.4}] [expr {$x2 - 0.4}] $ntap_y
+  tap_via [expr {$x1 + 0.8}] $ntap_y $net c1
+}
 
-set rx0 [expr {max($prow_end, $nrow_end) + 2.0}]
+# substrate taps under the NMOS row, vias at least 8 um apart where no NMOS
+# source or drain stub runs within 0.5 um
+set tx1 [expr {$x0 + 0.4}]
+set tx2 [expr {$nrow_end + 0.5}]
+tapstrip psd psc $tx1 $tx2 $ptap_y
+set sdx {}
+foreach {name nets} $nmos { lappend sdx {*}[strip_xs $name] }
+set lastv -1e9
+for {set xv [expr {$tx1 + 0.4}]} {$xv < $tx2 - 0.4} {set xv [expr {$xv + 0.1}]} {
+  if {$xv - $lastv < 8.0} continue
+  set ok 1
+  foreach sx $sdx { if {abs($sx - $xv) < 0.5} { set ok 0; break } }
+  if {!$ok} continue
+  tap_via $xv $ptap_y vss c3
+  set lastv $xv
+}
+
+# ---- Resistors: kit legs in series, joined by metal1
+# In the kit's rppd and rhigh models l is one leg, and each bend adds
+# 2 weff / 1.85 + 0.18 um to the length (0.727 um for rppd at 0.5 um, whose
+# weff is w + 6 nm; 0.677 um for rhigh, weff w - 40 nm). Each snake's legs
+# are drawn that much longer, shared over them, so the extracted legs add up
+# to the schematic's length; their extra heads add 0.6 % to RREF, 0.3 % to
+# RISO, 1.2 % to RSH and 0.5 % to RL (ngspice, typ).
 set rpitch 1.50
-set rbot [expr {$ptap_y + 1.0}]
-# a snake of n segments of length l from net a to net b; both ends at the
-# bottom, since n is even
-proc snake {tag n l a b} {
-  global cell rx0 rpitch rbot
-  set ends {}
+set hints {}
+
+# a leg of generator gen, length l, centred at xc yc, vertical or not
+proc leg {name gen l xc yc vertical} {
+  global cell
+  load $cell
+  box position 0 0
+  magic::gencell $gen $name w 0.5 l $l bar 0 guard 0
+  load $cell
+  select cell $name
+  if {!$vertical} { clockwise 90 }
+  set ib [box values]
+  set wx [expr {[lindex $ib 2] - [lindex $ib 0]}]
+  set wy [expr {[lindex $ib 3] - [lindex $ib 1]}]
+  move to [g [expr {$xc - $wx / 2.0}]]um [g [expr {$yc - $wy / 2.0}]]um
+  select clear
+}
+
+# x of a terminal drop: from x up, the first place 0.5 um clear of busy and
+# of every x in also, each shifted by the offsets in offs
+proc clear_x {x busy offs} {
+  set ok 0
+  while {!$ok} {
+    set ok 1
+    foreach bx $busy {
+      foreach o $offs {
+        if {abs($bx - ($x + $o)) < 0.5} { set ok 0; break }
+      }
+      if {!$ok} break
+    }
+    if {!$ok} { set x [expr {$x + 0.05}] }
+  }
+  return $x
+}
+
+# Vertical legs standing on ybot, from xl rightwards, n even: both ends at
+# the bottom, dropping to their tracks in chan. Returns the EXTBlock box.
+proc snake_v {tag gen n l a b xl ybot chan} {
+  global rpitch
+  set xl [clear_x $xl [planned_xs $chan] [list 0 [expr {$rpitch * ($n - 1)}]]]
+  set yc [expr {$ybot + $l / 2.0 + 0.43}]
+  set ytop [expr {$yc + $l / 2.0 + 0.24}]
+  set ybt [expr {$yc - $l / 2.0 - 0.24}]
   for {set k 0} {$k < $n} {incr k} {
-    set name ${tag}_$k
-    set xc [expr {$rx0 + $rpitch * $k}]
-    set yc [expr {$rbot + $l / 2.0 + 0.43}]
-    load $cell
-    box position 0 0
-    magic::gencell sg13g2::rppd $name w 0.5 l $l bar 0 guard 0
-    load $cell
-    select cell $name
-    set ib [box values]
-    set wx [expr {[lindex $ib 2] - [lindex $ib 0]}]
-    set wy [expr {[lindex $ib 3] - [lindex $ib 1]}]
-    move to [g [expr {$xc - $wx / 2.0}]]um [g [expr {$yc - $wy / 2.0}]]um
-    select clear
-    set ytop [expr {$yc + $l / 2.0 + 0.24}]
-    set ybot [expr {$yc - $l / 2.0 - 0.24}]
+    set xc [expr {$xl + $rpitch * $k}]
+    leg ${tag}_$k $gen $l $xc $yc 1
     # metal1 jumpers: tops join k to k+1 for even k, bottoms for odd k
     if {$k + 1 < $n} {
-      set yj [expr {$k % 2 ? $ybot : $ytop}]
+      set yj [expr {$k % 2 ? $ybt : $ytop}]
       rect metal1 [expr {$xc - 0.23}] [expr {$yj - 0.145}] [expr {$xc + $rpitch + 0.23}] [expr {$yj + 0.145}]
     }
     # the generator's terminal metal2 is under the area rule (M2.d)
-    foreach yt [list $ytop $ybot] {
+    foreach yt [list $ytop $ybt] {
       rect metal2 [expr {$xc - 0.18}] [expr {$yt - 0.25}] [expr {$xc + 0.18}] [expr {$yt + 0.25}]
     }
-    if {$k == 0} { lappend ends $xc $ybot }
-    if {$k == $n - 1} { lappend ends $xc $ybot }
   }
-  # EXTBlock over the snake, 0.18 um beyond its poly; Magic writes none
-  set x1 [expr {$rx0 - 0.43}]
-  set x2 [expr {$rx0 + $rpitch * ($n - 1) + 0.43}]
-  lassign $ends xa ya xb yb
-  stub $xa $ya $a c3
-  stub $xb $yb $b c3
-  set ::rx0 [expr {$rx0 + $rpitch * $n + 1.5}]
-  return [list $x1 $x2 [expr {$rbot - 0.25}] [expr {$rbot + $l + 1.12}]]
+  set xr [expr {$xl + $rpitch * ($n - 1)}]
+  stub $xl $ybt $a $chan
+  stub $xr $ybt $b $chan
+  return [list [expr {$xl - 0.5}] [expr {$ybot - 0.25}] [expr {$xr + 0.5}] [expr {$ybot + $l + 1.11}]]
 }
-# The schematic's l is one leg of a bent resistor, which the model lengthens
-# by 0.727 um for each bend: RREF (l = 36 um, b = 3) is drawn as four legs of
-# 36.545 um and RISO (l = 80 um, b = 11) as twelve of 80.665 um, so the
-# extracted resistors carry the schematic's length; their extra heads add
-# 0.6 % to RREF and 0.3 % to RISO (ngspice, typ).
-set hints {}
 
-# ---- MIM capacitors: top plates vbr (CB1) and vbp (CB), bottoms on vdda
+# Horizontal legs hanging from y0 downwards, n even: both ends on the left.
+# The first leg's end rises straight to its track in chan, the last one's
+# 1 um further left, clear of the other legs' pads.
+proc snake_h {tag gen n l a b x0 y0 chan} {
+  global rpitch
+  set xl [clear_x [expr {$x0 + 1.2}] [planned_xs $chan] {0 -1.0}]
+  set xc [expr {$xl + $l / 2.0 + 0.24}]
+  set xr [expr {$xc + $l / 2.0 + 0.24}]
+  for {set k 0} {$k < $n} {incr k} {
+    set yc [expr {$y0 - $rpitch * $k}]
+    leg ${tag}_$k $gen $l $xc $yc 0
+    # metal1 jumpers: right ends join k to k+1 for even k, left ends for odd k
+    if {$k + 1 < $n} {
+      set xj [expr {$k % 2 ? $xl : $xr}]
+      rect metal1 [expr {$xj - 0.145}] [expr {$yc - $rpitch - 0.23}] [expr {$xj + 0.145}] [expr {$yc + 0.23}]
+    }
+    foreach xt [list $xl $xr] {
+      rect metal2 [expr {$xt - 0.25}] [expr {$yc - 0.18}] [expr {$xt + 0.25}] [expr {$yc + 0.18}]
+    }
+  }
+  stub $xl $y0 $a $chan
+  set yn [expr {$y0 - $rpitch * ($n - 1)}]
+  set xd [expr {$xl - 1.0}]
+  rect metal1 [expr {$xd - 0.15}] [expr {$yn - 0.145}] [expr {$xl + 0.1}] [expr {$yn + 0.145}]
+  via via1 $xd $yn
+  stub $xd $yn $b $chan
+  return [list [expr {$xc - $l / 2.0 - 0.68}] [expr {$yn - 0.5}] \
+      [expr {$xc + $l / 2.0 + 0.68}] [expr {$y0 + 0.5}]]
+}
 
-set capw 25
-set blocked {}
-proc mim {name x net} {
-  global cell cap_y capw
+# Under c3: RREF under the reference (ns) at the row's right end, RISO left
+# of it. RREF: l = 36 um, b = 3, four legs of 36.545 um; RISO: l = 80 um,
+# b = 11, twelve legs of 80.665 um.
+set ry0 [expr {$c3_0 - 1.2}]
+set xref [expr {$nrow_end - 40.0}]
+lappend hints {*}[snake_h RREF sg13g2::rppd 4 36.545 ns vss $xref $ry0 c3]
+lappend hints {*}[snake_h RISO sg13g2::rppd 12 80.665 vbr vbp [expr {$xref - 86.0}] $ry0 c3]
+
+# ---- Cap row above c1: RL, the MIM capacitors, RSH
+# RL stands over I1 and I2, so i1o's drop is short: rhigh, l = 18 um,
+# b = 19, twenty legs of 18.645 um. RSH over the replicas: rppd, l = 20 um,
+# b = 9, ten legs of 20.655 um.
+
+set rbot [expr {$cap_y - 1.5}]
+set rl [snake_v RL sg13g2::rhigh 20 18.645 i1o sl [expr {$x0 + 1.0}] $rbot c1]
+lappend hints {*}$rl
+set capx [expr {[lindex $rl 2] + 2.5}]
+
+# A MIM capacitor, 25 x 25 um, lower left at x or further right: its top
+# plate (tnet) comes down through a TopMetal1 tab and a TopVia1 stack 6 um
+# left of its centre, its bottom plate (bnet) through a Metal5 tab 6 um
+# right of it, each onto its track in c1. The TopMetal1 tab runs 0.42 um
+# past its cut.
+proc mim {name x tnet bnet} {
+  global cell cap_y capx
+  set x [expr {max($x, $capx)}]
   load $cell
   box position 0 0
-  magic::gencell sg13g2::cap_cmim $name w $capw l $capw
+  magic::gencell sg13g2::cap_cmim $name w 25 l 25
   load $cell
   select cell $name
-  set ib [box values]
   move to [g $x]um [g $cap_y]um
   set ib [box values]
   select clear
   lassign $ib x1 y1 x2 y2
   set xc [expr {($x1 + $x2) / 2.0}]
-  # top plate: a TopMetal1 tab down to a TopVia1 stack onto the net's track
   set xs [expr {$xc - 6.0}]
   set ys [expr {$y1 - 1.5}]
   rect metal6 [expr {$xs - 1.0}] [expr {$ys - 0.73}] [expr {$xs + 1.0}] [expr {$y1 + 1.5}]
   rect metal5 [expr {$xs - 0.31}] [expr {$ys - 1.0}] [expr {$xs + 0.31}] [expr {$ys + 0.31}]
   rect via5 [expr {$xs - 0.31}] [expr {$ys - 0.31}] [expr {$xs + 0.31}] [expr {$ys + 0.31}]
   via via4 $xs [expr {$ys - 0.7}]
-  set ty [track_y $net c1]
-  rect metal4 [expr {$xs - 0.15}] [expr {$ty - 0.15}] [expr {$xs + 0.15}] [expr {$ys - 0.55}]
-  via via3 $xs $ty
-  reach $net c1 $xs
-  lappend ::blocked $xs
-  # bottom plate: a Metal5 tab down to via4 and a metal4 drop onto vdda
+  later [list drop $xs [expr {$ys - 0.55}] $tnet]
   set xb [expr {$xc + 6.0}]
   set yb [expr {$y1 - 1.5}]
   rect metal5 [expr {$xb - 0.5}] [expr {$yb - 0.3}] [expr {$xb + 0.5}] [expr {$y1 + 0.5}]
   via via4 $xb $yb
-  set ty [track_y vdda c1]
-  rect metal4 [expr {$xb - 0.15}] [expr {$ty - 0.15}] [expr {$xb + 0.15}] [expr {$yb + 0.15}]
-  via via3 $xb $ty
-  reach vdda c1 $xb
-  lappend ::blocked $xb
+  later [list drop $xb [expr {$yb + 0.15}] $bnet]
+  reach $tnet c1 $xs
+  reach $bnet c1 $xb
+  lappend ::blocked $xs $xb
+  set capx [expr {$x2 + 2.5}]
   return $ib
 }
-set cb1 [mim CB1 2.0 vbr]
-set cb  [mim CB [expr {[lindex $cb1 2] + 3.0}] vbp]
-
-# RISO: n horizontal legs from y0 up, both ends on the left; the first leg's
-# end drops straight to its track, the last one's 1 um further left, clear of
-# the other legs' pads. The drops keep 0.5 um from every PMOS track stub.
-proc snake_h {tag n l a b x0 y0} {
-  global cell rpitch wells
-  set xl [expr {$x0 + 1.2}]
-  set busy $::stubx(c1)
-  foreach w $wells { lappend busy [expr {[lindex $w 1] + 0.8}] }
-  set ok 0
-  while {!$ok} {
-    set ok 1
-    foreach bx $busy {
-      if {abs($bx - $xl) < 0.5 || abs($bx - ($xl - 1.0)) < 0.5} { set ok 0; break }
-    }
-    if {!$ok} { set xl [expr {$xl + 0.05}] }
-  }
-  set xc [expr {$xl + $l / 2.0 + 0.24}]
-  set xr [expr {$xc + $l / 2.0 + 0.24}]
-  for {set k 0} {$k < $n} {incr k} {
-    set name ${tag}_$k
-    set yc [expr {$y0 + $rpitch * $k}]
-    load $cell
-    box position 0 0
-    magic::gencell sg13g2::rppd $name w 0.5 l $l bar 0 guard 0
-    load $cell
-    select cell $name
-    clockwise 90
-    set ib [box values]
-    set wx [expr {[lindex $ib 2] - [lindex $ib 0]}]
-    set wy [expr {[lindex $ib 3] - [lindex $ib 1]}]
-    move to [g [expr {$xc - $wx / 2.0}]]um [g [expr {$yc - $wy / 2.0}]]um
-    select clear
-    # metal1 jumpers: right ends join k to k+1 for even k, left ends for odd k
-    if {$k + 1 < $n} {
-      set xj [expr {$k % 2 ? $xl : $xr}]
-      rect metal1 [expr {$xj - 0.145}] [expr {$yc - 0.23}] [expr {$xj + 0.145}] [expr {$yc + $rpitch + 0.23}]
-    }
-    # the generator's terminal metal2 is under the area rule (M2.d)
-    foreach xt [list $xl $xr] {
-      rect metal2 [expr {$xt - 0.25}] [expr {$yc - 0.18}] [expr {$xt + 0.25}] [expr {$yc + 0.18}]
-    }
-  }
-  stub $xl $y0 $a c1
-  set yn [expr {$y0 + $rpitch * ($n - 1)}]
-  set xd [expr {$xl - 1.0}]
-  rect metal1 [expr {$xd - 0.15}] [expr {$yn - 0.145}] [expr {$xl + 0.1}] [expr {$yn + 0.145}]
-  via via1 $xd $yn
-  stub $xd $yn $b c1
-  # EXTBlock 0.25 um beyond the poly
-  return [list [expr {$xc - $l / 2.0 - 0.68}] [expr {$y0 - 0.5}] \
-      [expr {$xc + $l / 2.0 + 0.68}] [expr {$yn + 0.5}]]
+# metal4 from y down to the net's track in c1, a via3 there
+proc drop {x y net} {
+  set ty [track_y $net c1]
+  rect metal4 [expr {$x - 0.15}] [expr {$ty - 0.15}] [expr {$x + 0.15}] $y
+  via via3 $x $ty
 }
-lassign [snake_h RISO 12 80.665 vbr vbp [lindex $cb 2] [expr {$cap_y + 1.5}]] x1 y1 x2 y2
-lappend hints [g $x1] [g $y1] [g $x2] [g $y2]
-set rx0 [expr {max($rx0, $x2 + 1.5)}]
-lassign [snake RREF 4 36.545 ns vss] x1 x2 y1 y2
-lappend hints [g $x1] [g $y1] [g $x2] [g $y2]
+# CB1 and CB hold the bias (vbr, vbp) against vdda; CH3 (vbfh) and CH1 (vfg),
+# the sampled gates, stand over their switches MSW3 and MSW1
+mim CB1 0 vbr vdda
+mim CB  0 vbp vdda
+mim CH3 [expr {[lindex $devbox(MSW3) 0] - 18.5}] vbfh vss
+mim CH1 0 vfg vss
+lappend hints {*}[snake_v RSH sg13g2::rppd 10 20.655 ar sr [expr {$capx + 0.5}] $rbot c1]
 
-# ---- Straps between channels, each at the middle of its net's terminals
+# ---- vx between vss shields, each 0.5 um longer at both ends (the left
+# end 1.5 um, past vx's stack), vss straps at both ends
 
-set strapnets {
-  en    {c2n c2p}
-  enb   {c1 c2n c2p c3}
-  ena   {c1 c2n c2p c3}
-  sx    {c1 c2n c3}
-  ng    {c1 c2n c3}
-  vbr   {c1 c2p c3}
-  vbp   {c1 c2p}
-  vcp1  {c1 c2n c2p c3}
-  vcp   {c1 c2n c2p c3}
-  s1    {c1 c2n c2p c3}
-  s2    {c1 c2n c2p c3}
-  s3    {c1 c2n c2p c3}
-  s4    {c1 c2n c2p c3}
-  s5    {c1 c2n c2p c3}
-  i1o   {c1 c2n c2p c3}
-  o2    {c1 c2n c2p c3}
-  o3    {c1 c2n c2p c3}
-  out4  {c1 c2n c2p c3}
-  out5  {c1 c3}
-}
-# vx between vss shields, each 0.5 um longer at both ends, with vss straps
-# at both ends
+reach vx c2p [lindex $term(MN1,G) 0]
 shield vss.2 c2p vx
 shield vss.1 c2n vx c2p
+reach vss.2 c2p [expr {$xvx - 1.5}]
+reach vss.1 c2n [expr {$xvx - 1.5}]
 lassign $span(vss.2,c2p) lo hi
-foreach x [list [expr {$lo + 0.2}] [expr {$hi - 0.2}]] {
-  strap $x {vss c3 vss.1 c2n vss.2 c2p vss c2p}
-  lappend blocked $x
+foreach xs [list [expr {$lo + 0.3}] [expr {$hi - 0.2}]] {
+  strap $xs {vss c3 vss.1 c2n vss.2 c2p}
+  lappend blocked $xs
 }
 
+# ---- Straps between channels
+# Each net in more than one channel gets one strap, where it lengthens the
+# tracks least. I1's output rises beyond the end of vx and its shields, not
+# across them. The other vss tracks join c3's.
+
 set want {}
-foreach {net cs} $strapnets {
-  set xs {}
-  foreach c $cs {
-    if {[info exists span($net,$c)]} { lappend xs {*}$span($net,$c) }
+set nets {}
+foreach key [array names span] { lappend nets [lindex [split $key ,] 0] }
+foreach net [lsort -unique $nets] {
+  if {$net in {vdda vss vss.1 vss.2 vx vgp}} continue
+  set cs {}
+  foreach c {c1 c2p c2n c3} {
+    if {[info exists span($net,$c)]} { lappend cs $c }
   }
-  set x [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
-  # I1's output rises beyond the end of vx and its shields, not across them
-  if {$net eq "i1o"} { set x [expr {[lindex $span(vss.2,c2p) 1] + 1.5}] }
-  lappend want [list $net $x $cs]
+  if {[llength $cs] < 2} continue
+  set lo -1e9
+  if {$net eq "i1o"} { set lo [expr {$hi + 1.5}] }
+  lappend want [list $net [strap_x $net $cs $lo] $cs]
+}
+foreach c {c2p c1} {
+  if {[info exists span(vss,$c)]} {
+    lappend want [list vss [strap_x vss [list c3 $c]] [list c3 $c]]
+  }
 }
 
 # straps 0.6 um apart at least, and clear of the drops and vss straps
@@ -442,51 +591,36 @@ foreach w $want {
   while {$moved} {
     set moved 0
     foreach b $blocked {
-      if {abs($sx - $b) < 0.6} { set sx [expr {$b + 0.6}]; set moved 1 }
+      if {abs($sx - $b) < 0.6} { set sx [expr {$b + 0.61}]; set moved 1 }
     }
   }
   set last $sx
   strap [g $sx] [chans $net $cs]
 }
 
-# ---- Taps and supply tracks
+# ---- Tracks packed, then everything drawn
 
-# n-wells: each island's devices, its tap strip and the via at its left end
-foreach w $wells {
-  lassign $w net x1 x2
-  rect nwell $x1 [expr {$prow_y - 0.3}] $x2 [expr {$ntap_y + 0.84}]
-  tapstrip nsd nsc [expr {$x1 + 0.4}] [expr {$x2 - 0.4}] $ntap_y
-  tap_via [expr {$x1 + 0.8}] $ntap_y $net c1
+set bad {}
+dict for {c n} $nrows {
+  lassign [dict get $fixed $c] below above
+  set got [pack_tracks $c $below $above]
+  puts "chain: channel $c [dict get $tracks $c]"
+  if {$got != $n} { lappend bad "$c $got" }
 }
-
-# substrate taps under the NMOS row, vias at least 8 um apart where no NMOS
-# source or drain stub runs within 0.5 um
-set tx2 [expr {$nrow_end + 0.5}]
-tapstrip psd psc 0.4 $tx2 $ptap_y
-set sdx {}
-foreach {name nets} $nmos { lappend sdx {*}[strip_xs $name] }
-set lastv -1e9
-for {set xv 0.8} {$xv < $tx2 - 0.4} {set xv [expr {$xv + 0.1}]} {
-  if {$xv - $lastv < 8.0} continue
-  set ok 1
-  foreach sx $sdx { if {abs($sx - $xv) < 0.5} { set ok 0; break } }
-  if {!$ok} continue
-  tap_via $xv $ptap_y vss c3
-  set lastv $xv
-}
-
-# ---- Metal3 tracks, ports on metal3 at the left end of their tracks
-
+if {$bad ne ""} { error "channels pack into other numbers of rows than nrows: $bad" }
+replay
 draw_tracks
 track_ports {
   vdda c1 power inout  vss c3 ground inout  en c2n signal input
-  vx c2p signal input  i1o c3 signal output  out4 c3 signal output
-  out5 c3 signal output
+  bh c2n signal input  vx c2p signal input  i1o c3 signal output
+  out4 c3 signal output  out5 c3 signal output
 }
 
 # ---- Checks and output
+# EXTBlock over every snake (Magic writes none); nSD over RL is added to the
+# GDS after Magic (tools/gds_rhigh_nsd.py)
 
-property MASKHINTS_EXTBLOCK [join $hints " "]
+property MASKHINTS_EXTBLOCK [join [lmap v $hints {g $v}] " "]
 select top cell
 puts "chain: bbox [box values]"
 check_and_write $cell

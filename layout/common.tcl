@@ -12,6 +12,8 @@
 #   Rows and channels: device and place (MOS in rows), wire, stub, strap,
 #              shield, tapstrip, tap_via, draw_tracks, track_ports and
 #              check_and_write; latch and chain share these
+#   Planned channels: defer, replay, pack_tracks and strap_x (the chain's
+#              tracks are packed once every stub is known)
 
 units microns
 drc off
@@ -470,6 +472,8 @@ proc driver_block {cell drivers rows tracks xv} {
 # must cover, and draw the tracks when every stub and strap is in.
 
 set ::one_track [dict create]
+set ::defer 0
+set ::deferred {}
 array set ::span {}
 array set ::stubx {}
 array set ::joinvias {}
@@ -515,6 +519,11 @@ proc track_y {net chan} {
 # one_track net come to its track from both sides: one that comes within
 # 0.6 um of another's via2 joins it on metal2 instead.
 proc stub {x y net chan} {
+  if {$::defer} {
+    lappend ::deferred [list stub $x $y $net $chan]
+    reach $net $chan $x
+    return
+  }
   set ty [track_y $net $chan]
   if {$ty < $y} {
     set lo [expr {min($ty - 0.15, $y - 0.6)}]
@@ -540,6 +549,11 @@ proc stub {x y net chan} {
 
 # vertical metal4 at x through the named tracks (net chan ...), a via3 on each
 proc strap {x pairs} {
+  if {$::defer} {
+    lappend ::deferred [list strap $x $pairs]
+    foreach {net chan} $pairs { reach $net $chan $x }
+    return
+  }
   set ys {}
   foreach {net chan} $pairs {
     set y [track_y $net $chan]
@@ -640,18 +654,19 @@ proc device {name row x wf l nf {flip 0}} {
   # the gate's own via1 sits 0.45 um out beyond its pad (or the bar joining
   # the fingers' pads): the generator's gate metal2 lands 0.12 um from a
   # single finger's strips, and 0.105 um from wide fingers' strips
-  set kitbar [expr {$nf > 1 && [dict get $r bar]}]
+  # a narrow device with a long gate: the generator's gate pad spans the
+  # gate and comes 0.15 um from the source and drain pads (M1.b), from
+  # l = 0.5 um on; its contact is drawn here instead, a narrow poly neck out
+  # from each finger's centre, the necks of several fingers joined on metal1
+  set owngate [expr {$wf < 0.3 && $l >= 0.5}]
+  if {$owngate} { lset args 1 0; lset args 3 0 }
+  set kitbar [expr {$nf > 1 && [dict get $r bar] && !$owngate}]
   if {$kitbar} {
     lappend args conn_gates 1
   } else {
     lappend args viagate 0
-    if {$nf > 1} { lappend args conn_gates 1 }
+    if {$nf > 1 && !$owngate} { lappend args conn_gates 1 }
   }
-  # a narrow device with a long gate: the generator's gate pad spans the
-  # gate and comes 0.15 um from the source and drain pads (M1.b); its contact
-  # is drawn here instead, a narrow poly neck out from the gate's centre
-  set owngate [expr {$wf < 0.3 && $l >= 1}]
-  if {$owngate} { lset args 1 0; lset args 3 0 }
   load $cell
   box position ${x}um 0
   magic::gencell $gen $name w $wf l $l nf $nf guard 0 {*}$args
@@ -696,8 +711,9 @@ proc device {name row x wf l nf {flip 0}} {
   # x of the device's own u, once placed
   set place [expr {$flip ? "$ix2 - (\$u - $cx1)" : "$ix1 + (\$u - $cx1)"}]
 
-  # the poly ends 0.18 um past the channel; the contact stands beyond it
-  if {$owngate} {
+  # the poly ends 0.18 um past the channel; the contact stands beyond it,
+  # 0.1 um further out where a metal1 bar joins several fingers' contacts
+  if {$owngate && $nf == 1} {
     set cx [expr {($ix1 + $ix2) / 2.0}]
     set cy [expr {($iy1 + $iy2) / 2.0}]
     set pe [expr {$cy + $sgn * ($wf / 2.0 + 0.18)}]
@@ -723,6 +739,23 @@ proc device {name row x wf l nf {flip 0}} {
   }
   # strip pitch: l + 0.38 um, more where narrow pads widen the strips
   set fp [expr {$xs1 - $x0}]
+  if {$owngate && $nf > 1} {
+    set cy [expr {($iy1 + $iy2) / 2.0}]
+    set pe [expr {$cy + $sgn * ($wf / 2.0 + 0.18)}]
+    set yc [expr {$pe + $sgn * 0.245}]
+    set cxs {}
+    for {set k 0} {$k < $nf} {incr k} {
+      set u [expr {$x0 + $fp * ($k + 0.5)}]
+      set cx [expr $place]
+      lappend cxs $cx
+      rect poly [expr {$cx - 0.15}] [expr {min($yc - 0.15, $pe - $sgn * 0.01)}] \
+          [expr {$cx + 0.15}] [expr {max($yc + 0.15, $pe - $sgn * 0.01)}]
+      rect pc [expr {$cx - 0.08}] [expr {$yc - 0.08}] [expr {$cx + 0.08}] [expr {$yc + 0.08}]
+    }
+    rect metal1 [expr {[tcl::mathfunc::min {*}$cxs] - 0.15}] [expr {$yc - 0.15}] \
+        [expr {[tcl::mathfunc::max {*}$cxs] + 0.15}] [expr {$yc + 0.15}]
+    set gy $yc
+  }
 
   # several fingers: the gate is reached at the device's centre line, so a
   # mirrored pair of devices has mirrored gate stubs
@@ -795,6 +828,97 @@ proc wire {name chan_sd chan_g nets} {
       stub $sx $sy $net $chan
     }
   }
+}
+
+# ---- planned channels
+# With defer set, stub and strap (and a script's own `later` commands) only
+# record themselves and the spans they need; pack_tracks then orders each
+# channel's tracks, and replay draws what was recorded.
+
+proc later {cmd} { lappend ::deferred $cmd }
+
+proc replay {} {
+  set ::defer 0
+  set cmds $::deferred
+  set ::deferred {}
+  foreach c $cmds { eval $c }
+}
+
+# the x of every recorded stub into chan
+proc planned_xs {chan} {
+  set xs {}
+  foreach c $::deferred {
+    if {[lindex $c 0] eq "stub" && [lindex $c 4] eq $chan} { lappend xs [lindex $c 1] }
+  }
+  return $xs
+}
+
+# Packs a channel's tracks into rows, bottom first: the rows in below, then
+# every other net with a span in the channel, first fit in the order of the
+# left ends, then the rows in above. Tracks that share a row end 1 um apart.
+# Sets the channel in tracks and returns its number of rows.
+proc pack_tracks {chan below above} {
+  global span
+  set fixed [concat {*}$below {*}$above]
+  set free {}
+  foreach key [array names span] {
+    lassign [split $key ,] net c
+    if {$c ne $chan || $net in $fixed} continue
+    lassign $span($key) a b
+    if {$b - $a < 0.6} { set b [expr {$a + 0.6}] }
+    lappend free [list $net $a $b]
+  }
+  set free [lsort -real -index 1 [lsort -index 0 $free]]
+  set prows {}
+  set ends {}
+  foreach f $free {
+    lassign $f net a b
+    set i 0
+    foreach e $ends {
+      if {$a - $e >= 1.0} break
+      incr i
+    }
+    if {$i < [llength $ends]} {
+      lset prows $i [concat [lindex $prows $i] [list $net]]
+      lset ends $i $b
+    } else {
+      lappend prows [list $net]
+      lappend ends $b
+    }
+  }
+  set all [concat $below $prows $above]
+  dict set ::tracks $chan $all
+  return [llength $all]
+}
+
+# The x of a strap through the channels cs of net: the end of one of its
+# spans that lengthens the others least (nearest mid on a tie), at least lo.
+proc strap_x {net cs {lo -1e9}} {
+  global span
+  set ivs {}
+  set xs {}
+  foreach c $cs {
+    lassign $span($net,$c) a b
+    lappend ivs [list $a $b]
+    lappend xs $a $b
+  }
+  set mid [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+  set best {}
+  foreach x [concat $xs [list $lo]] {
+    if {$x < $lo} continue
+    set cost 0.0
+    foreach iv $ivs {
+      lassign $iv a b
+      if {$x < $a} { set cost [expr {$cost + $a - $x}] }
+      if {$x > $b} { set cost [expr {$cost + $x - $b}] }
+    }
+    set key [list $cost [expr {abs($x - $mid)}] $x]
+    if {$best eq "" || [lindex $key 0] < [lindex $best 0] - 1e-9 ||
+        (abs([lindex $key 0] - [lindex $best 0]) < 1e-9 && [lindex $key 1] < [lindex $best 1])} {
+      set best $key
+    }
+  }
+  return [lindex $best 2]
 }
 
 # Magic's own DRC on the top cell, reported in the log, then the GDS

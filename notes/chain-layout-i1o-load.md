@@ -18,6 +18,11 @@ two-finger cascodes and input units. In I2-I5 the cascode stands last in its wel
 following stage's input (o2, o3 and out4 went from 7.6-8.0 fF of wiring to 5.8-6.5 fF).
 
 ## Status
+The figures below are of the earlier I1 (MSP1/MSN1 replica, no load resistor). The redrawn
+chain keeps both fixes: MPC1 and MNC1 stand at I2's end of MP1 and MN1, and i1o's strap rises
+1.5 um beyond the end of vx's shields. RL now hangs on i1o too, from the cap row right over
+I1 and I2; the chain's AC figures have not been extracted again.
+
 i1o carries 9.0 fF of wiring, about half of it between the cascodes' own strips and gates.
 Extracted against schematic (`chain_ac.sp`, `chain_resolve.sp`):
 

@@ -12,3 +12,8 @@ other. Magic's contact types carry their metal: erasing a via erases its metals.
 ## Fix
 The stub procedure keeps the x of every via2 on vx; a vx stub that comes within 0.6 um of one
 joins it on metal2 over the track and draws no via2 of its own.
+
+## Status
+Since I1 takes its PMOS input through CCP, MP1's gates are on vgp, whose track lies two rows above
+vx, beyond vss.2; vx carries only MN1's gate stub and the stack from CCP's top plate. The stub
+procedure keeps the joining rule for any one-track net reached from both rows.
