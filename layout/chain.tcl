@@ -33,7 +33,7 @@ set cell chain
 # is one more track of supply NAME.
 
 set pitch 0.48
-set nrows [dict create c3 8 c2n 7 c2p 7 c1 10]
+set nrows [dict create c3 9 c2n 11 c2p 7 c1 10]
 set fixed [dict create \
   c3  {{{vss} {vgp}} {}} \
   c2n {{} {vss.1}} \
@@ -600,10 +600,16 @@ foreach w $want {
 
 # ---- Tracks packed, then everything drawn
 
+# The enable and bias-hold logic nets swing rail to rail: none runs beside a
+# bias, hold or I1 track (bha beside vcn1 over the rows' length coupled 25 fF)
+set apart {
+  {en ena enb bh bhb bha}
+  {vcn1 vcp1 vcp vbr vbp vbf vfg vbfh fr pr sr nr ar x a1 vgp i1o p1 n1 ng sl}
+}
 set bad {}
 dict for {c n} $nrows {
   lassign [dict get $fixed $c] below above
-  set got [pack_tracks $c $below $above]
+  set got [pack_tracks $c $below $above $apart]
   puts "chain: channel $c [dict get $tracks $c]"
   if {$got != $n} { lappend bad "$c $got" }
 }

@@ -856,10 +856,30 @@ proc planned_xs {chan} {
 # Packs a channel's tracks into rows, bottom first: the rows in below, then
 # every other net with a span in the channel, first fit in the order of the
 # left ends, then the rows in above. Tracks that share a row end 1 um apart.
-# Sets the channel in tracks and returns its number of rows.
-proc pack_tracks {chan below above} {
+# A net of one of the lists in apart never runs beside a net of another,
+# nor one row further (their tracks overlap by no more than 1 um there). Sets the channel
+# in tracks and returns its number of rows.
+proc pack_tracks {chan below above {apart {}}} {
   global span
   set fixed [concat {*}$below {*}$above]
+  set nb [llength $below]
+  # the group of each net named in apart
+  set grp [dict create]
+  set k 0
+  foreach l $apart { foreach n $l { dict set grp $n $k }; incr k }
+  # does net n (a to b) clash with any net of the given rows?
+  set clash {{n a b rowlist} {
+    upvar 1 grp grp span span chan chan
+    if {![dict exists $grp $n]} { return 0 }
+    foreach row $rowlist {
+      foreach m $row {
+        if {![dict exists $grp $m] || [dict get $grp $m] == [dict get $grp $n]} continue
+        lassign $span($m,$chan) ma mb
+        if {$ma < $b - 1.0 && $mb > $a + 1.0} { return 1 }
+      }
+    }
+    return 0
+  }}
   set free {}
   foreach key [array names span] {
     lassign [split $key ,] net c
@@ -875,15 +895,33 @@ proc pack_tracks {chan below above} {
     lassign $f net a b
     set i 0
     foreach e $ends {
-      if {$a - $e >= 1.0} break
+      if {$a - $e >= 1.0} {
+        # the rows within two of row i, the fixed ones below included
+        set all [concat $below $prows]
+        set j [expr {$nb + $i}]
+        set near {}
+        foreach d {-2 -1 1 2} {
+          if {$j + $d >= 0} { lappend near [lindex $all [expr {$j + $d}]] }
+        }
+        if {![apply $clash $net $a $b $near]} break
+      }
       incr i
     }
-    if {$i < [llength $ends]} {
-      lset prows $i [concat [lindex $prows $i] [list $net]]
-      lset ends $i $b
-    } else {
+    if {$i == [llength $ends]} {
+      # a new row: empty ones first while the rows below it clash
+      while 1 {
+        set all [concat $below $prows]
+        set n [llength $all]
+        set near [lrange $all [expr {max(0, $n - 2)}] end]
+        if {![apply $clash $net $a $b $near]} break
+        lappend prows {}
+        lappend ends -1e9
+      }
       lappend prows [list $net]
       lappend ends $b
+    } else {
+      lset prows $i [concat [lindex $prows $i] [list $net]]
+      lset ends $i $b
     }
   }
   set all [concat $below $prows $above]
