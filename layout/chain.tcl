@@ -33,7 +33,7 @@ set cell chain
 # is one more track of supply NAME.
 
 set pitch 0.48
-set nrows [dict create c3 9 c2n 11 c2p 7 c1 10]
+set nrows [dict create c3 11 c2n 9 c2p 9 c1 13]
 set fixed [dict create \
   c3  {{{vss} {vgp}} {}} \
   c2n {{} {vss.1}} \
@@ -162,7 +162,7 @@ place MSP5 p 2    0.5  3
 place MPC5 p 0.38 0.2  1
 well_end
 well_begin vdda
-place MH2  p 4    1    6
+place MH2  p 4    1    5
 place MH3  p 4    1    1
 place MH4  p 4    1    1
 place MH5  p 4    1    1
@@ -204,12 +204,12 @@ proc under {name} {
 }
 set x [expr {$x0 + 1.2}]
 place MSW2 n 0.3  0.13 1
-place MN1  n 0.2  0.6  2
+place MN1  n 0.25 0.9  3
 under MPC1
 place MNC1 n 4    1    4
 under MP2
-place MN2  n 0.15 0.6  1
-place MSN2 n 0.15 0.6  1
+place MN2  n 0.25 0.9  1
+place MSN2 n 0.25 0.9  1
 under MPC2
 place MNC2 n 2    1    1
 under MP3
@@ -230,18 +230,18 @@ place MNC5 n 0.5  1    1
 under MRL
 place MNL  n 0.5  1    1
 under MH1
-place MIF  n 1    4    8
+place MIF  n 0.5  2    8
 place MS   n 2    0.5  1
 place MCC  n 5    5    1
 under MF
 place MSW3 n 0.3  0.13 1
 place MSW1 n 0.3  0.13 1
 under MFR
-place MIFR n 1    4    1
-place MIPR n 1    4    1
-place MIC1 n 1    4    1
+place MIFR n 0.5  2    1
+place MIPR n 0.5  2    1
+place MIC1 n 0.5  2    1
 place MKP1 n 5    5    1
-place MDF  n 1    4    1
+place MDF  n 0.5  2    1
 place MNCR n 8    1    1
 place MNR  n 0.2  0.6  1
 place MDCN n 0.4  7    1

@@ -200,7 +200,7 @@ C {lab_pin.sym} 800 -340 0 0 {name=l116 sig_type=std_logic lab=fr}
 C {lab_pin.sym} 840 -310 2 0 {name=l117 sig_type=std_logic lab=fr}
 C {lab_pin.sym} 840 -340 2 0 {name=l118 sig_type=std_logic lab=ar}
 T {MF at one eighth: fr = a1 - Vsg_MF} 930 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 -220 0 0 {name=MIFR w=1u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 -220 0 0 {name=MIFR w=0.5u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 840 -250 2 0 {name=l119 sig_type=std_logic lab=fr}
 C {lab_pin.sym} 800 -220 0 0 {name=l120 sig_type=std_logic lab=vbf}
 C {lab_pin.sym} 840 -190 2 0 {name=l121 sig_type=std_logic lab=vss}
@@ -212,7 +212,7 @@ C {lab_pin.sym} 800 -100 0 0 {name=l124 sig_type=std_logic lab=pr}
 C {lab_pin.sym} 840 -70 2 0 {name=l125 sig_type=std_logic lab=pr}
 C {lab_pin.sym} 840 -100 2 0 {name=l126 sig_type=std_logic lab=ar}
 T {MP1 at one eighth: sets I1's current} 930 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 20 0 0 {name=MIPR w=1u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 20 0 0 {name=MIPR w=0.5u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 840 -10 2 0 {name=l127 sig_type=std_logic lab=pr}
 C {lab_pin.sym} 800 20 0 0 {name=l128 sig_type=std_logic lab=vbf}
 C {lab_pin.sym} 840 50 2 0 {name=l129 sig_type=std_logic lab=vss}
@@ -224,7 +224,7 @@ C {lab_pin.sym} 800 140 0 0 {name=l132 sig_type=std_logic lab=vcp1}
 C {lab_pin.sym} 840 170 2 0 {name=l133 sig_type=std_logic lab=vcp1}
 C {lab_pin.sym} 840 140 2 0 {name=l134 sig_type=std_logic lab=ar}
 T {narrow diode: MP1 keeps its vdsat} 930 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 260 0 0 {name=MIC1 w=1u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 260 0 0 {name=MIC1 w=0.5u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 840 230 2 0 {name=l135 sig_type=std_logic lab=vcp1}
 C {lab_pin.sym} 800 260 0 0 {name=l136 sig_type=std_logic lab=vbf}
 C {lab_pin.sym} 840 290 2 0 {name=l137 sig_type=std_logic lab=vss}
@@ -242,12 +242,12 @@ C {lab_pin.sym} 800 500 0 0 {name=l144 sig_type=std_logic lab=vbr}
 C {lab_pin.sym} 840 530 2 0 {name=l145 sig_type=std_logic lab=vbf}
 C {lab_pin.sym} 840 500 2 0 {name=l146 sig_type=std_logic lab=vdda}
 T {one unit} 930 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 620 0 0 {name=MDF w=1u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 620 0 0 {name=MDF w=0.5u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 840 590 2 0 {name=l147 sig_type=std_logic lab=vbf}
 C {lab_pin.sym} 800 620 0 0 {name=l148 sig_type=std_logic lab=vbf}
 C {lab_pin.sym} 840 650 2 0 {name=l149 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 840 620 2 0 {name=l150 sig_type=std_logic lab=vss}
-T {long sink diode: high rout, low noise} 930 610 0 0 0.2 0.2 {}
+T {sink diode, 1 um^2: each sink its own finger} 930 610 0 0 0.2 0.2 {}
 T {Holds (open while bh is low)} 1280 -1140 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1380 -1060 0 0 {name=MSW1 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1400 -1090 2 0 {name=l151 sig_type=std_logic lab=fr}
@@ -292,12 +292,12 @@ C {lab_pin.sym} 1920 -940 0 0 {name=l174 sig_type=std_logic lab=vfg}
 C {lab_pin.sym} 1960 -910 2 0 {name=l175 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1960 -940 2 0 {name=l176 sig_type=std_logic lab=a1}
 T {8 units, weak inversion: its noise reaches a1} 2050 -950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1940 -820 0 0 {name=MIF w=8u l=4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1940 -820 0 0 {name=MIF w=4u l=2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1960 -850 2 0 {name=l177 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1920 -820 0 0 {name=l178 sig_type=std_logic lab=vbfh}
 C {lab_pin.sym} 1960 -790 2 0 {name=l179 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1960 -820 2 0 {name=l180 sig_type=std_logic lab=vss}
-T {8 x MDF, held gate} 2050 -830 0 0 0.2 0.2 {}
+T {8 x MDF, held gate of 8 um^2: its gate current droops CH3 2.5 mV in 16 us at fast with 32 um^2} 2050 -830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1940 -700 0 0 {name=MS w=2u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1960 -730 2 0 {name=l181 sig_type=std_logic lab=a1}
 C {lab_pin.sym} 1920 -700 0 0 {name=l182 sig_type=std_logic lab=x}
