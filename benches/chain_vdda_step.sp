@@ -22,10 +22,14 @@ XN2 out n1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 * I1 is held closed on a small capacitor, so vx follows V_M1 within tens of
 * ns and its change is the trip point's. The figure is the worst change from
 * 0.5 us to 16 us after the step, over the step.
-Vdd vsup 0 PWL(0 0 0.2u {vdd} 10u {vdd} 10.01u {vdd + dstep})
+* The run starts from the operating point with the bias sampled, so the
+* reference and the held gates have settled before the hold opens; from a
+* supply ramp at 0 s the reference at ss, -40 C was still starting at 9.5 us
+* and the held gates kept that.
+Vdd vsup 0 PWL(0 {vdd} 10u {vdd} 10.01u {vdd + dstep})
 Rdd vsup vdda 1
-Ven en 0 PWL(0 0 0.2u {vdd})
-Vbh bh 0 PWL(0 0 0.2u {vdd} 9.5u {vdd} 9.502u 0)
+Ven en 0 {vdd}
+Vbh bh 0 PWL(0 {vdd} 9.5u {vdd} 9.502u 0)
 Vazi azi 0 {vdd}
 Xdr vdda 0 azi az drv
 Xch vdda 0 en bh vx i1o o4 o5 chain

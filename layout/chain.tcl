@@ -33,7 +33,7 @@ set cell chain
 # is one more track of supply NAME.
 
 set pitch 0.48
-set nrows [dict create c3 11 c2n 9 c2p 9 c1 13]
+set nrows [dict create c3 11 c2n 9 c2p 9 c1 12]
 set fixed [dict create \
   c3  {{{vss} {vgp}} {}} \
   c2n {{} {vss.1}} \
@@ -497,12 +497,12 @@ set capx [expr {[lindex $rl 2] + 2.5}]
 # left of its centre, its bottom plate (bnet) through a Metal5 tab 6 um
 # right of it, each onto its track in c1. The TopMetal1 tab runs 0.42 um
 # past its cut.
-proc mim {name x tnet bnet} {
+proc mim {name x tnet bnet {side 25}} {
   global cell cap_y capx
   set x [expr {max($x, $capx)}]
   load $cell
   box position 0 0
-  magic::gencell sg13g2::cap_cmim $name w 25 l 25
+  magic::gencell sg13g2::cap_cmim $name w $side l $side wmax $side lmax $side
   load $cell
   select cell $name
   move to [g $x]um [g $cap_y]um
@@ -538,8 +538,8 @@ proc drop {x y net} {
 # the sampled gates, stand over their switches MSW3 and MSW1
 mim CB1 0 vbr vdda
 mim CB  0 vbp vdda
-mim CH3 [expr {[lindex $devbox(MSW3) 0] - 18.5}] vbfh vss
-mim CH1 0 vfg vss
+mim CH3 [expr {[lindex $devbox(MSW3) 0] - 18.5}] vbfh vss 52
+mim CH1 0 vfg vss 40
 lappend hints {*}[snake_v RSH sg13g2::rppd 10 20.655 ar sr [expr {$capx + 0.5}] $rbot c1]
 
 # ---- vx between vss shields, each 0.5 um longer at both ends (the left

@@ -255,20 +255,20 @@ C {lab_pin.sym} 1360 -1060 0 0 {name=l152 sig_type=std_logic lab=bha}
 C {lab_pin.sym} 1400 -1030 2 0 {name=l153 sig_type=std_logic lab=vfg}
 C {lab_pin.sym} 1400 -1060 2 0 {name=l154 sig_type=std_logic lab=vss}
 T {samples the FVF gate} 1490 -1070 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 -940 0 0 {name=CH1 model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 -940 0 0 {name=CH1 model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 -970 2 0 {name=l155 sig_type=std_logic lab=vfg}
 C {lab_pin.sym} 1400 -910 2 0 {name=l156 sig_type=std_logic lab=vss}
-T {0.96 pF: MF gate leak over 12 us} 1490 -950 0 0 0.2 0.2 {}
+T {2.4 pF: MF's gate current, 12-20 pA, droops it 120 uV in 12 us at fast} 1490 -950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1380 -820 0 0 {name=MSW3 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1400 -850 2 0 {name=l157 sig_type=std_logic lab=vbf}
 C {lab_pin.sym} 1360 -820 0 0 {name=l158 sig_type=std_logic lab=bha}
 C {lab_pin.sym} 1400 -790 2 0 {name=l159 sig_type=std_logic lab=vbfh}
 C {lab_pin.sym} 1400 -820 2 0 {name=l160 sig_type=std_logic lab=vss}
 T {samples the FVF sink gate} 1490 -830 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 -700 0 0 {name=CH3 model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 -700 0 0 {name=CH3 model=cap_cmim w=52u l=52u m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 -730 2 0 {name=l161 sig_type=std_logic lab=vbfh}
 C {lab_pin.sym} 1400 -670 2 0 {name=l162 sig_type=std_logic lab=vss}
-T {0.96 pF} 1490 -710 0 0 0.2 0.2 {}
+T {4 pF: MIF's gate current, 60 pA at fast, droops it 190 uV in 12 us} 1490 -710 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1380 -580 0 0 {name=MSW2 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1400 -610 2 0 {name=l163 sig_type=std_logic lab=pr}
 C {lab_pin.sym} 1360 -580 0 0 {name=l164 sig_type=std_logic lab=bha}
