@@ -33,7 +33,7 @@ set cell chain
 # is one more track of supply NAME.
 
 set pitch 0.48
-set nrows [dict create c3 11 c2n 9 c2p 9 c1 12]
+set nrows [dict create c3 11 c2n 9 c2p 9 c1 16]
 set fixed [dict create \
   c3  {{{vss} {vgp}} {}} \
   c2n {{} {vss.1}} \
@@ -189,6 +189,8 @@ place MXP1 p 0.15 1    1
 place MXP2 p 0.6  0.13 1
 place MHP1 p 0.15 1    1
 place MHP2 p 0.6  0.13 1
+place MSWP1 p 0.3 0.13 1
+place MSWP2 p 0.3 0.13 1
 place MSU  p 0.15 20   1
 well_end
 set prow_end $x
@@ -298,6 +300,8 @@ set pmos {
   MXP2 {D ena  S vdda G enb}
   MHP1 {D bhb  S vdda G bh}
   MHP2 {D bha  S vdda G bhb}
+  MSWP1 {D fr  S vfg  G bhb}
+  MSWP2 {D pr  S vgp  G bhb}
   MSU  {D sx   S vdda G vss}
 }
 foreach {name nets} $pmos { wire $name c1 c2p $nets }
@@ -574,6 +578,11 @@ foreach net [lsort -unique $nets] {
   set lo -1e9
   if {$net eq "i1o"} { set lo [expr {$hi + 1.5}] }
   lappend want [list $net [strap_x $net $cs $lo] $cs]
+}
+# vgp's c2p and c3 tracks meet on CCP's stack; its PMOS switch's c1 track
+# joins c2p by a strap
+if {[info exists span(vgp,c1)]} {
+  lappend want [list vgp [strap_x vgp {c1 c2p}] {c1 c2p}]
 }
 foreach c {c2p c1} {
   if {[info exists span(vss,$c)]} {

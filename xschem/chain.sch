@@ -528,3 +528,15 @@ T {Its rail a1 is held by a flipped voltage follower (MF, MIF, MS) whose gates a
 T {a1 stays 0.4 V above V_M1 whatever the core takes, and the header's and the reference's noise go to MS.} -700 1740 0 0 0.2 0.2 {}
 T {The three holds open half a clock or more before the auto-zero switch, which then stores the held bias's offset.} -700 1760 0 0 0.2 0.2 {}
 T {I2-I5 run from header nodes held by shunt replicas; the reference is self-biased and MSU, MSS and MSK start it.} -700 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 -1060 0 0 {name=MSWP1 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1180 -1090 2 0 {name=lMSWP1d sig_type=std_logic lab=fr}
+C {lab_pin.sym} 1140 -1060 0 0 {name=lMSWP1g sig_type=std_logic lab=bhb}
+C {lab_pin.sym} 1180 -1030 2 0 {name=lMSWP1s sig_type=std_logic lab=vfg}
+C {lab_pin.sym} 1180 -1060 2 0 {name=lMSWP1b sig_type=std_logic lab=vdda}
+T {PMOS half: fr sits 0.4-0.8 V} 1140 -1010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 -580 0 0 {name=MSWP2 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1180 -610 2 0 {name=lMSWP2d sig_type=std_logic lab=pr}
+C {lab_pin.sym} 1140 -580 0 0 {name=lMSWP2g sig_type=std_logic lab=bhb}
+C {lab_pin.sym} 1180 -550 2 0 {name=lMSWP2s sig_type=std_logic lab=vgp}
+C {lab_pin.sym} 1180 -580 2 0 {name=lMSWP2b sig_type=std_logic lab=vdda}
+T {PMOS half: pr near 0.63 V at ss, 125 C, where the NMOS alone let vgp lag} 1140 -530 0 0 0.2 0.2 {}
