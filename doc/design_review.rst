@@ -21,7 +21,10 @@ process, supply and temperature crossings. The fixes of that round were read
 once more, and four of them were broken and repaired (F1 to F4). The fourth
 round (G1 to G6) was held on the drawn core, the model and the logic: a
 clean-clone sign-off run, the chain's netlist and noise records read, and
-codes converted at ten sensor and parasitic values that no bench uses.
+codes converted at ten sensor and parasitic values that no bench uses. The
+fifth round (H1 to H7) reviewed the chain's own budgets: I1's rail, trip
+point, gain, bandwidth, held bias and one bench's operating point, by reading
+and three short ngspice runs of I1 on the schematic.
 
 2. Findings
 -----------
@@ -256,6 +259,63 @@ of the documentation (Review status).
      - The plan follows the logic: 2.5 clocks closed between back-to-back
        conversions, the first start's mode kept, measure modes in 12 clocks.
      - ``logic_bench``; datasheet, section 7
+   * - H1
+     - I1's rail a1 is a current-source node held only by the replica's
+       54 uS: 7.1 / 8.2 / 7.5 kOhm at 10 kHz (typ / slow / fast); the PMOS
+       input gives 37 of its 122 uS, and about 0.69 of the header's and the
+       reference's noise current reaches the core. A capacitor cannot hold
+       the node in the auto-zero's band (100 pF is 16 kOhm at 100 kHz).
+     - high
+     - a1 held by a flipped voltage follower under a constant header
+       current, at a replica's level; the follower's loop compensated at its
+       shunt's gate.
+     - rows ``a1_impedance``, ``shunt_pm``, ``startup`` and
+       ``chain_vdda_step`` (chain); ``chain_ac``, ``chain_noise``; row
+       ``supply_step``
+   * - H2
+     - V_M1 at fast is the NMOS input's V_GS at the core's current; the
+       drawn 0.6/0.2 um input gives 0.459 V there against the 0.48 V floor.
+     - high
+     - NMOS input sized for its V_GS over corners, at least 20 mV above the
+       floor at every corner.
+     - ``chain_ac``; row ``sense_window``
+   * - H3
+     - A0 at fast: MP1 and MPC1 in triode at ff, 125 C; a stiff rail alone
+       gives A0 = 91. An n-well on raw vdda moves V_M1 with vdda.
+     - medium
+     - a1 set so that both PMOS devices stay saturated at fast; no well on
+       vdda under I1.
+     - ``chain_ac`` at fast
+   * - H4
+     - R_out is 3.3 MOhm at slow and 0.34 MOhm at fast: a time constant held
+       to 48 ns at slow leaves a wide noise band at fast.
+     - medium
+     - I1's bandwidth bounded by a load from i1o so that its time constant
+       lies in 30-48 ns at every corner.
+     - ``chain_ac``, ``chain_noise``
+   * - H5
+     - A held bias gate droops by its gate current over a conversion, about
+       0.7 LSB of V_M1 for 44 um^2 on 2 pF at fast (hand estimate); a slow
+       RC instead keeps each saturating trial's kick.
+     - high
+     - Gates sampled in reset and held through the conversion on MIM,
+       opening at least half a clock before the auto-zero switch (logic
+       output ``bh``); held gate area and hold capacitance sized for a droop
+       under 0.1 LSB at fast, printed.
+     - row ``hold_droop`` (chain); ``chain_resolve``; ``logic_bench``,
+       ``reset``, ``flow``
+   * - H6
+     - The chain's noise record says 400 uS cannot be had within 60 uA; the
+       chain drew 20.4 uA at typ.
+     - low
+     - Current is not the limit; the 60 uA budget stands.
+     - ``chain_idd``
+   * - H7
+     - chain_out_cm's operating point converged only by ngspice's transient
+       fallback.
+     - low
+     - A converging operating point or a settled transient.
+     - row ``chain_out_cm`` (chain)
 
 3. Runs
 -------

@@ -1,0 +1,15 @@
+# chain resolution: attempt 6
+
+Budget: as in chain_resolve_5.md.
+
+Tried: the sample switches of vfg and vgp as transmission gates (commit f94361c, the design as
+drawn).
+
+Run: commit f94361c, `NGRUN_TEMP=125 tools/ngrun slow benches/chain_resolve.sp` (schematic) and
+`signoff sim signoff/paucap.toml chain_resolve --corner slow_1p08V_m40C --at temp=125` (extracted
+chain).
+
+Figure: 473 ns on the schematic (455 / 473 ns up / down at 52 pF, 346 / 354 ns at 17.5 pF);
+806 ns on the extraction (399 / 806 ns at 52 pF, 392 / 456 ns at 17.5 pF), against 820.8 ns on the
+old chain's schematic and no value on its extraction. I1's first pole there is 67 ns (chain_ac.sp at
+ss, 1.08 V, 125 C), A0 174.
