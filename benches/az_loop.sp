@@ -13,6 +13,7 @@ Paucap az_loop: phase margin of I1 in its auto-zero loop
 
 .include $ROOT/benches/cells.inc
 .include $ROOT/spice/cdac_coarse.spice
+.include $ROOT/benches/chain_held.inc
 
 * ---------------------------------------------------------------------------
 * on-chip input capacitance: the converter's arrays in their reset state
@@ -37,14 +38,14 @@ Vaz az 0 {vdd}
 Vac ac 0 0 ac 1
 
 * least C_IN: arrays only, C_S = C_P = 0
-XchA vdda 0 en ga ia o4a o5a chain_held
+XchA vdda 0 en ga ia o4a o5a chain_held lh=1e12
 XswA vdda 0 az vxa ia azsw
 XcinA vxa 0 vdda cin_onchip
 LbA vxa ga 1e9
 CiA ac ga 1
 
 * largest C_IN: plus C_S (R_s 1 kOhm to exc, at vdda in reset) and C_P
-XchB vdda 0 en gb ib o4b o5b chain_held
+XchB vdda 0 en gb ib o4b o5b chain_held lh=1e12
 XswB vdda 0 az vxb ib azsw
 XcinB vxb 0 vdda cin_onchip
 CsB vxb sb 15.9p

@@ -93,8 +93,10 @@ def units_deck(conditions):
               "XF vref 0 vx gb5 gb4 gb3 gb2 gb1 gb0 gped cdac_fine",
               f".include {ROOT / 'spice' / 'cdac_coarse.spice'}",
               "XC vref 0 vx gc3 gc2 gc1 gc0 cdac_coarse", "XT vref 0 vx gtest ccoarse_unit",
+              # held gates on 1 kH: held over the 0.3 us windows (2.5 kHz on CCP); with 1 MH
+              # one mismatch sample stopped at the coarse MSB's step, timestep too small
               "XAZ vdda 0 az vx i1o azsw", f".include {ROOT / 'benches' / 'chain_held.inc'}",
-              "XCH vdda 0 en vx i1o out4 out5 chain_held", "XL vdda 0 0 out4 out5 cmpl latch"]
+              "XCH vdda 0 en vx i1o out4 out5 chain_held lh=1e3", "XL vdda 0 0 out4 out5 cmpl latch"]
     stop = T_TOP + T_STEP
     control = [".control", "save v(q) v(vref)", f"tran 2n {stop:.6g}"]
     # leakage slope from two quiet windows before the first step

@@ -9,7 +9,9 @@
 * from 0.08 Hz, so that MP1's gate rides on CCP with V_X over its whole band
 * as in a conversion; 10 TOhm across each inductor, noiseless, damps that
 * resonance. With 1 MH there the resonance lifted the replicas' noise into
-* the band. With 1 TH a transient does not start (timestep too small).
+* the band. With 1 TH a transient does not start (timestep too small). The
+* model's charge run passes 1 kH: held over its 0.3 us windows (2.5 kHz on
+* CCP), and one mismatch sample stopped there with 1 MH.
 * Inner nodes are reached by their names inside the chain, which the
 * extraction keeps.
 .subckt chain_held vdda vss en vx i1o out4 out5 lh=1e6

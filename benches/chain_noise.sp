@@ -26,7 +26,9 @@ Paucap chain_noise: input noise at 52 pF through the auto-zero, a .noise estimat
 * At ss, -40 C the closed switch is below its threshold (vdda - V_M1 = 0.52 V)
 * and the operating point of the closed loop is not found without a shunt;
 * 100 GOhm on every node is noiseless and far above 52 pF's impedance at 1 Hz.
-.option rshunt=1e11
+* ngspice's .noise runs only on the Sparse solver: sparse overrides the KLU
+* of the sign-off's options.
+.option rshunt=1e11 sparse
 
 .subckt drv vdda vss in out
 XP1 n1 in vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
