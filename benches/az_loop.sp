@@ -14,6 +14,9 @@ Paucap az_loop: phase margin of I1 in its auto-zero loop
 .include $ROOT/benches/cells.inc
 .include $ROOT/spice/cdac_coarse.spice
 .include $ROOT/benches/chain_held.inc
+* Sparse, not the KLU of the sign-off's options: with the held gates on 1 TH
+* KLU returned a loop gain of 1e-4 at 10 Hz at slow, Sparse 183.
+.option sparse
 
 * ---------------------------------------------------------------------------
 * on-chip input capacitance: the converter's arrays in their reset state

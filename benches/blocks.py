@@ -54,7 +54,10 @@ C_PAR = 8e-12
 
 
 def header_lines(conditions, title):
-    return [f"* {title}", f".include {conditions.header}", f".include {conditions.netlist}"]
+    # Sparse, not the KLU of the sign-off's options: on KLU three of ten mismatch
+    # samples stopped in these decks (the noise deck asks for Sparse itself)
+    return [f"* {title}", f".include {conditions.header}", f".include {conditions.netlist}",
+            ".option sparse"]
 
 
 def pwl(points):
