@@ -4,7 +4,6 @@ Paucap chain_leak: charge leaving vx into the chain over one conversion
 * ============================================================================
 .param vdd=1.2
 .include $ROOT/build/xschem/chain.spice
-.include $ROOT/benches/chain_held.inc
 .option method=gear reltol=1e-4
 
 * The largest excursion is C_S = 1 pF, C_P = 0: the coarse MSB trial lifts
@@ -18,9 +17,12 @@ Paucap chain_leak: charge leaving vx into the chain over one conversion
 Vdd vsup 0 {vdd}
 Rdd vsup vdda 1
 Ven en 0 {vdd}
+* the bias is sampled at the operating point and held from 0.5 us, before the
+* switch opens, as in a conversion
+Vbh bh 0 PWL(0 {vdd} 0.5u {vdd} 0.502u 0)
 Lfb i1o vxf 1e6
 Vmf vxf vx 0
-Xch vdda 0 en vx i1o o4 o5 chain_held
+Xch vdda 0 en bh vx i1o o4 o5 chain
 CL4 o4 0 20f
 CL5 o5 0 20f
 
@@ -30,7 +32,7 @@ Vx vxs vxb PWL(0 0 1.5u 0 1.502u {0.393*vdd} 2.5u {0.393*vdd} 2.502u {0.165*vdd}
 + 3.5u {0.165*vdd} 3.502u {0.052*vdd} 4.5u {0.052*vdd} 4.502u 0 5.5u 0 5.502u {0.026*vdd}
 + 6.5u {0.026*vdd} 6.502u {0.010*vdd} 7.5u {0.010*vdd} 7.502u 0 12u 0)
 Vmx vxs vxd 0
-Xcd vdda 0 en vxd i1d o4d o5d chain_held
+Xcd vdda 0 en bh vxd i1d o4d o5d chain
 CL4d o4d 0 20f
 CL5d o5d 0 20f
 
