@@ -25,6 +25,8 @@ Ven en 0 PWL(0 0 0.2u {vdd})
 * C_IN = cin, of which 1 pF is the DAC step capacitor. The switch's injection
 * (inj, a fixed offset that the converter's trim removes) is measured first
 * and taken out of the last step, so the step is 0.1 LSB from the threshold.
+* a1_memory_uv is the worst move of I1's rail a1 from before the saturating
+* trial (16.45 us) to the end (18.39 us): what the trial leaves on the rail.
 Vazi azi 0 PWL(0 {vdd} 16u {vdd} 16.002u 0)
 * the bias hold opens 1.5 clocks before the switch, as the logic does
 Vbh bh 0 PWL(0 0 0.2u {vdd} 14.5u {vdd} 14.502u 0)
@@ -43,7 +45,7 @@ XW5 o5 0 cparasitic c=10f
 
 .control
 set num_threads=1
-save o4 o5 vx
+save o4 o5 vx xch.a1
 set cins = ( 52p 52p 17.5p 17.5p )
 set pols = ( 1 -1 1 -1 )
 set names = ( up_52p dn_52p up_17p dn_17p )
@@ -75,6 +77,11 @@ repeat 4
   meas tran dend find d at=18.39u
   meas tran vm1 find v(vx) at=15.95u
   meas tran vxs find v(vx) at=18.39u
+  * memory on I1's rail: a1 after the saturating trial against a1 before it
+  meas tran a1r find v(xch.a1) at=16.45u
+  meas tran a1e find v(xch.a1) at=18.39u
+  let da1 = abs(a1e - a1r)*1e6
+  set a1m_$nm = "$&da1"
   let t = (tl - 17.501e-6)*1e9 + 1e9*(dend lt 0.1)
   let dv = (vxs - vm1)*1e6
   echo "$nm: vm1 $&vm1 V, vx - vm1 at the end $&dv uV, d at the end $&dend V"
@@ -90,5 +97,13 @@ let w = ($t_up_52p gt $t_dn_52p)*$t_up_52p + ($t_up_52p le $t_dn_52p)*$t_dn_52p
 let w2 = ($t_up_17p gt $t_dn_17p)*$t_up_17p + ($t_up_17p le $t_dn_17p)*$t_dn_17p
 let w = (w gt w2)*w + (w le w2)*w2
 echo "resolve_ns = $&w"
+echo "a1_memory_up_52p_uv = $a1m_up_52p"
+echo "a1_memory_dn_52p_uv = $a1m_dn_52p"
+echo "a1_memory_up_17p_uv = $a1m_up_17p"
+echo "a1_memory_dn_17p_uv = $a1m_dn_17p"
+let m = ($a1m_up_52p gt $a1m_dn_52p)*$a1m_up_52p + ($a1m_up_52p le $a1m_dn_52p)*$a1m_dn_52p
+let m2 = ($a1m_up_17p gt $a1m_dn_17p)*$a1m_up_17p + ($a1m_up_17p le $a1m_dn_17p)*$a1m_dn_17p
+let m = (m gt m2)*m + (m le m2)*m2
+echo "a1_memory_uv = $&m"
 .endc
 .end

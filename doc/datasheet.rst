@@ -30,7 +30,12 @@ arrays, the test unit and the input of the amplifier chain. During reset the
 switch ``azsw`` closes the first inverter I1 around itself, so V_X settles to
 I1's trip point and the chain's offset is stored on the input capacitance.
 What remains of the switch's injected charge is then a constant input charge,
-not one that scales with C_P. Ten trials follow, four coarse (8, 4, 2 and 1
+not one that scales with C_P. I1 runs from a rail held by a flipped voltage
+follower at the level of a replica; the gates that set that rail and I1's
+PMOS input (which takes V_X through a 4 pF capacitor) are sampled while the
+logic's bias hold is high and held through the conversion, from 1.5 clocks
+before the switch opens (half a clock after the long reset that follows
+rst_n). Ten trials follow, four coarse (8, 4, 2 and 1
 units of 62) and six fine (32 down to 1), each decided by a StrongARM latch
 at the end of the five-stage chain. Every plate driver runs from ``vref``,
 the chain, switch and latch from ``vdda``, and the logic and its buffers
@@ -53,7 +58,7 @@ again on the rail of the block that it drives.
    |   15 ccoarse_unit  6-bit, 16 fF   ccoarse_unit  1/2 unit                        | cmp
    |   bits 8/4/2/1     units          (62 units)    in cdac_fine                    v
    |   (drivers on vref)                                                      [paucap_ctrl] (vddd)
-   +---------- az exc test ped bc[3:0] bf[5:0] lclk  <----------------------  clk rst_n start
+   +-------- az bh exc test ped bc[3:0] bf[5:0] lclk  <----------------------  clk rst_n start
                                                                               mode weight offset
                                                                               -> code done
 

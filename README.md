@@ -14,7 +14,10 @@ production through two pins and held by the sensor hub.
 The sensor's excitation plate is driven by `excdrv`; its other plate is the sense node V_X,
 which carries the parasitic C_P, the two capacitor arrays, the test unit and the first stage of
 the amplifier chain. During reset the switch `azsw` closes I1 around itself, so V_X settles to
-I1's trip point and the chain's offset is stored on the input capacitance. Every plate driver
+I1's trip point and the chain's offset is stored on the input capacitance. I1 runs from a rail
+held by a flipped voltage follower, and the gates that set that rail and I1's PMOS input are
+sampled while the logic's bias hold `bh` is high and held through the conversion, from 1.5
+clocks (half a clock after the long reset) before the switch opens. Every plate driver
 (the excitation, the fine and coarse bits, the pedestal and the test unit) runs from the
 reference rail `vref`, which sets the charge of both the sensor and the DAC; the chain, the
 switch and the latch run from `vdda`, and the logic and its buffers from `vddd`. A logic signal
@@ -33,7 +36,7 @@ is buffered again on the rail of the block it drives.
    |   15 ccoarse_unit  6-bit, 16 fF   ccoarse_unit  1/2 unit                        | cmp
    |   bits 8/4/2/1     units          (62 units)    in cdac_fine                    v
    |   (drivers on vref)                                                      [paucap_ctrl] (vddd)
-   +---------- az exc test ped bc[3:0] bf[5:0] lclk  <---------------------  SystemVerilog:
+   +-------- az bh exc test ped bc[3:0] bf[5:0] lclk  <---------------------  SystemVerilog:
                (each through a transistor buffer)                         reset, 10 SAR trials,
                                                                           modes, trim arithmetic
 ```
@@ -45,7 +48,7 @@ extraction in every converter bench; the others from their schematics.
 |---|---|---|---|
 | `excdrv` sensor excitation driver | `xschem/excdrv.sch` | - | leaf schematic |
 | `azsw` auto-zero NMOS T-switch with V_M replica | `xschem/azsw.sch` | - | leaf schematic |
-| `chain` five cascode inverter stages with bias | `xschem/chain.sch` | `layout/chain.tcl` | drawn leaf |
+| `chain` I1 on a shunt-held rail with sampled bias, I2 to I5 cascode inverters, bias | `xschem/chain.sch` | `layout/chain.tcl` | drawn leaf |
 | `latch` StrongARM comparator with SR output | `xschem/latch.sch` | `layout/latch.tcl` | drawn leaf |
 | `cdac_fine` 6-bit array, pedestal, dummies, drivers | `xschem/cdac_fine.sch` | `layout/cdac_fine.tcl` | drawn leaf |
 | `ccoarse_unit` 62 units with driver | `xschem/ccoarse_unit.sch` | `layout/ccoarse_unit.tcl` | drawn leaf |
