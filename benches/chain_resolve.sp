@@ -58,17 +58,21 @@ repeat 4
   alterparam cin=$c
   alterparam pol=$p
   alterparam prev=-$p
-  alterparam inj=0
-  reset
-  tran 0.5n 16.45u
-  meas tran va find v(vx) at=15.95u
-  meas tran vb find v(vx) at=16.45u
-  let dq = vb - va
-  set inj = "$&dq"
+  * the injection run ends before the trials, so it is the same for both
+  * polarities of one C_IN: it runs for the first of each pair
+  if $p = 1
+    alterparam inj=0
+    reset
+    tran 0.5n 16.45u 0 2n
+    meas tran va find v(vx) at=15.95u
+    meas tran vb find v(vx) at=16.45u
+    let dq = vb - va
+    set inj = "$&dq"
+  end
   echo "$nm: injection $inj V"
   alterparam inj=$inj
   reset
-  tran 0.5n 18.4u
+  tran 0.5n 18.4u 0 2n
   let d = $p*(v(o4) - v(o5))
   * resolved: d last rises through 100 mV after the step and stays above it
   let tl = 1
