@@ -79,8 +79,12 @@ meas ac ph_a find pa at=ugf_a
 meas ac ph_b find pb at=ugf_b
 meas ac dc_a find ma at=10
 meas ac dc_b find mb at=10
+* the continuous phase starts at 10 Hz, where the held gates' leakage turns
+* MP1 over, and may carry a whole turn: each margin is taken within one turn
 let pm_a = 180 + ph_a
 let pm_b = 180 + ph_b
+let pm_a = pm_a - 360*floor((pm_a + 180)/360)
+let pm_b = pm_b - 360*floor((pm_b + 180)/360)
 let pm = (pm_a lt pm_b)*pm_a + (pm_a ge pm_b)*pm_b
 let fa = ugf_a/1e6
 let fb = ugf_b/1e6
