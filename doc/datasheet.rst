@@ -403,9 +403,12 @@ in modes 01 and 10), the three falling groups and the switch's closing after
 The four cells of the core are drawn, each by one Magic Tcl script. Both
 arrays are built from one 16 fF unit cell on a 4.72 um pitch with the same
 local wiring and a ring of dummies, ``cdac_fine`` in common centroid. The
-latch's input pair and I1's input pair are interdigitated, and V_X runs on
-one metal3 track between vss shields in the chain. The table below gives each
-cell's area from the sign-off's figures in |run|.
+latch's input pair is interdigitated. In the chain V_X runs on one metal3
+track between vss shields from the top plate of I1's coupling capacitor to
+its NMOS input, I1 stands next to I2, and the hold capacitors of the sampled
+bias stand over their switches; the three MIM capacitors of I1 and its bias
+take most of the chain's area. The table below gives each cell's area from
+the sign-off's figures in |run|.
 
 .. list-table::
    :header-rows: 1
@@ -415,7 +418,7 @@ cell's area from the sign-off's figures in |run|.
      - Area (um^2)
      - Instances in the macro
    * - ``chain``
-     - 8815.8
+     - 30944.2
      - 1
    * - ``latch``
      - 1245.2
@@ -427,12 +430,12 @@ cell's area from the sign-off's figures in |run|.
      - 2826.6
      - 16 (15 in ``cdac_coarse`` and the test unit)
 
-The drawn cells add up to 58 289 um^2 as instantiated. The top level
+The drawn cells add up to 80 418 um^2 as instantiated. The top level
 (``paucap``, with ``excdrv``, ``azsw``, the logic buffers, the decoupling
 and the routing) is not drawn, so the macro's outline is not given yet. The
 logic goes through the kit's stock OpenROAD flow on its own (the flow bench
-of |run|): 517 standard cells on a core of 9 026.6 um^2, routed with no
-violation, with 8.09 ns of setup and 0.094 ns of hold slack at the worst of
+of |run|): 546 standard cells on a core of 9 208.1 um^2, routed with no
+violation, with 8.39 ns of setup and 0.092 ns of hold slack at the worst of
 the flow's slow and fast corners with a 5 % derate. The idle registers are
 clock-gated by seven of the kit's integrated clock gates, each open only on
 the edges where its registers may change. Its power at the kit's typical

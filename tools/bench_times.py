@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 CONVERSIONS = {"convert": 2, "powerup": 2, "energy": 1, "cp_shift": 3, "cp_shift_edges": 4,
-               "sense_window": 1, "supply_step": 3, "codes": 9, "temp_shift": 4, "vdd_shift": 4,
+               "sense_window": 1, "supply_step": 4, "codes": 9, "temp_shift": 4, "vdd_shift": 4,
                "ratio": 2, "az_loop": 0, "chain_resolve": 0, "handshake": 0,
                # block runs and Icarus conversions of the model; 2 + 5 transistor conversions
                "model": 0, "agree": 7, "logic": 0, "reset": 0, "flow": 0}

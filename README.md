@@ -104,19 +104,27 @@ from the supply-step bench (0.52 mV within a conversion for 0.5 LSB at full scal
 items.
 
 The chain's own budgets are measured by block benches outside the sign-off (`tools/ngrun CORNER
-benches/NAME.sp` on the schematic, figures below from commit af2eb5e, whose chain is that of
-08b363c). Its input noise is a .noise estimate weighted by the auto-zero's correlated
-double sample, from the switch opening to the first decision (2 us) and to the last (11 us), plus
-the switch's sampled noise (`benches/chain_noise.sp`, tests in `tests/test_cds_noise.py`): 0.298 /
-0.275 / 0.388 LSB rms at 52 pF (typ / slow / fast) against a budget of 0.1 LSB. A redesign of I1
-with its NMOS input in moderate inversion meets the trip-point floor at every corner (0.518 /
-0.548 / 0.523 V) but raises the noise to 0.43-0.55 LSB and lowers A0 at fast to 51, so it was
-not adopted; its records are `signoff/attempts/chain_*_4.md` with the patch
-`signoff/attempts/chain_i1_moderate.patch`. The gate leakage on V_X, taken as charge along the
-largest excursion of a conversion (`benches/chain_leak.sp`), is 0.029 LSB at fast. The chain's
-outputs reach the latch with a common mode of 0.371 / 0.462 / 0.235-0.265 V (typ / slow / fast,
-row `chain_out_cm` of `signoff/chain.toml` in the CI run above, on the extracted chain), inside the 0.2-0.6 V range over which the latch's
-own row holds.
+benches/NAME.sp` on the schematic, figures below from commit f94361c, whose chain is that of the
+CI run above). I1 runs from a rail held by a flipped voltage follower at a replica's level, its
+PMOS input takes V_X through a 4 pF capacitor with its gate sampled while `bh` is high, and its
+NMOS input sets the trip point: V_M1 0.502 / 0.539 / 0.502 V (typ / slow / fast), at least 22 mV
+above the floor of 0.25 vref + 0.15 V; gm 212 / 179 / 240 uS, A0 207 / 240 / 113 (`chain_ac.sp`);
+the reset time constant at 52 pF 231 / 305 / 196 ns (`azsw_reset.sp`); 46.2 uA at typ
+(`chain_idd.sp`). The chain's own configuration holds the rail's impedance at 10 kHz (at most
+309 Ohm), the follower's phase margin (at least 81.9 deg), the held gates' droop over a
+conversion (at most 0.034 LSB at 52 pF), start-up from zero supplies (at most 14.7 us) and the
+trip point's move with vdda, all on the extracted chain. Its input noise is a .noise estimate
+weighted by the auto-zero's correlated double sample, from the switch opening to the first
+decision (2 us) and to the last (11 us), plus the switch's sampled noise (`benches/chain_noise.sp`,
+tests in `tests/test_cds_noise.py`): 0.0999 / 0.112 / 0.125 LSB rms at 52 pF against a budget of
+0.1 LSB; at the trim point the model bench reads 0.049 / 0.069 / 0.078 LSB on the extracted chain.
+I1's first pole (119 / 93 / 65 ns against 30-48 ns) and the resolution from the opposite rail
+stay listed with their attempt records (`signoff/pending`, `signoff/attempts/chain_*`). The gate
+leakage on V_X, taken as charge along the largest excursion of a conversion
+(`benches/chain_leak.sp`), is 0.041 LSB at typ and 0.108 LSB at slow; at fast that bench's
+transient stops at the first trial's step, so no figure is given there. The chain's outputs
+reach the latch with a common mode of at most 0.462 V (row `chain_out_cm` of
+`signoff/chain.toml`, at slow), inside the 0.2-0.6 V range over which the latch's own row holds.
 
 The conversion logic is clock-gated: seven of the kit's integrated clock gates open only on the
 edges where their registers may change, and the flow bench of the CI run above reads 1.21 uW at
