@@ -74,34 +74,38 @@ clock after the last group. Between back-to-back conversions the switch is close
 ## 2. Results
 
 The table below is signoff's `spec/table.md` from `bash .ci/run` in a clean clone of commit
-08b363c (with an empty HOME and a read-only copy of the locked files beside it), which runs
-`signoff run` on every configuration in `signoff/`; the run took 1427 s on eight cores and exited 0. The four cells of the core (`chain`, `latch`, `cdac_fine`,
-`ccoarse_unit`) are drawn and every converter bench simulates them from their C-only extraction,
-so `cp_shift`, `ratio`, `weight` and every other converter row are judged on the extracted core.
-`excdrv`, `azsw`, the buffers and the decoupling lie outside the core and stay schematic, which
-is why the sign-off still writes "on the schematic". The model rows (`inl`, `dnl`,
-`missing_codes` and their mismatch rows over ten samples) run the real-number model with
-parameters that the model bench measures on the same extracted cells at each corner and sample;
-`model_agreement` compares the model with the extracted core at typical (0 LSB at all five
-inputs). `logic_bench`, `logic_reset` and `logic_handshake` are Icarus (and Verilator) runs of
-the RTL, and the three flow rows come from the kit's stock OpenROAD flow. The verdict of the
-converter's configuration is SIGNOFF OPEN: every failing item is on the pending list. Each drawn
-cell's own configuration ends in SIGNOFF PASS (zero KLayout DRC errors, LVS matched, its row met
-at the three corners), and all four planted faults are caught: a coarse cell lost from
-`cdac_coarse` (conversion_typ), a coarse cell wired to the wrong bit (dnl, on the model), the
-code formed from the mode pin instead of the latched mode (logic_bench), and a metal3 pitch in
-the latch (DRC of `signoff/latch.toml`).
+3f7e972 (with an empty HOME and a read-only copy of the locked files beside it), which runs
+`signoff run` on every configuration in `signoff/`; the run took 2690 s on eight cores and exited
+0. That is over the project's aim of 30 minutes: the rebuilt chain doubled the converter's
+simulation time, and the KLU solver won back about a third of it (notes/ci-klu-solver.md, section
+5 below). Later commits change only the documentation, the crossing table and the wording of one
+open item. The four cells of the core (`chain`, `latch`, `cdac_fine`, `ccoarse_unit`) are drawn and
+every converter bench simulates them from their C-only extraction, so `cp_shift`, `ratio`,
+`weight` and every other converter row are judged on the extracted core. `excdrv`, `azsw`, the
+buffers and the decoupling lie outside the core and stay schematic, which is why the sign-off
+still writes "on the schematic". The model rows (`inl`, `dnl`, `missing_codes` and their mismatch
+rows over ten samples) run the real-number model with parameters that the model bench measures on
+the same extracted cells at each corner and sample; `model_agreement` compares the model with the
+extracted core at typical (at most 1 LSB over the five inputs, at its limit). `logic_bench`,
+`logic_reset` and `logic_handshake` are Icarus (and Verilator) runs of the RTL, and the three flow
+rows come from the kit's stock OpenROAD flow. The verdict of the converter's configuration is
+SIGNOFF OPEN: every failing item is on the pending list. Each drawn cell's own configuration ends
+in SIGNOFF PASS (zero KLayout DRC errors, LVS matched, its rows met at the three corners), and all
+five planted faults are caught: a coarse cell lost from `cdac_coarse` (conversion_typ), a coarse
+cell wired to the wrong bit (dnl, on the model), the code formed from the mode pin instead of the
+latched mode (logic_bench), a metal3 pitch in the latch (DRC of `signoff/latch.toml`), and the
+chain's shunt loop without its compensation capacitor (shunt_pm of `signoff/chain.toml`).
 
-Three rows are missed and listed with their figures. `codes_corners` fails at fast by its 15 pF
+Two rows are missed and listed with their figures. `codes_corners` fails at fast by its 15 pF
 point alone, which lies above that corner's full scale of 14.83 pF (993 units of the 14.94 fF
 extracted unit, since the kit's bcs corner lowers only the MIM area term); the lock marks it out
 of reach with its three attempt records (Paucap architecture, "Known structural limit"), and the
-other four points are within 1.06 LSB there (`codes_in_range`). `sense_window` misses at fast
-because I1's trip point is 0.375 V there, and `chain_resolve_slow_hot` because I1's first pole is
-too slow; both follow from the chain budgets listed in `signoff/pending`. The datasheet (Paucap
-datasheet, sections 4, 5 and 9) gives every row with its source, the vref ripple limit that follows
-from the supply-step bench (0.52 mV within a conversion for 0.5 LSB at full scale), and the open
-items.
+other four points are within 0.75 LSB there (`codes_in_range`). `chain_resolve_slow_hot` reads
+804 ns at ss, 1.08 V, 125 C against 400 ns, in the slower direction at 52 pF; it follows from the
+chain budgets listed in `signoff/pending`. `sense_window` is now met (0.214 V at fast), and
+`supply_step` reads at most 0.037 LSB. The datasheet (Paucap datasheet, sections 4, 5 and 9) gives
+every row with its source, the vref ripple limit that follows from the supply-step bench, and the
+open items.
 
 The chain's own budgets are measured by block benches outside the sign-off (`tools/ngrun CORNER
 benches/NAME.sp` on the schematic, figures below from commit f94361c, whose chain is that of the
@@ -128,46 +132,47 @@ reach the latch with a common mode of at most 0.462 V (row `chain_out_cm` of
 
 The conversion logic is clock-gated: seven of the kit's integrated clock gates open only on the
 edges where their registers may change, and the flow bench of the CI run above reads 1.21 uW at
-the kit's typical Liberty (517 cells on 9026.6 um^2 of core), 0.0194 nJ a conversion against the plan's 0.02 nJ. With the energy row
-(0.464 nJ, the transistors over one whole conversion at typical) and the model bench's noise
-at the trim point (0.20 LSB rms, 9.71 effective bits), the figure of merit E / 2^ENOB is 555 fJ a conversion
-step.
+the kit's typical Liberty (546 cells on 9208.1 um^2 of core), 0.0194 nJ a conversion against the
+plan's 0.02 nJ. With the energy row (0.955 nJ, the transistors over one whole conversion at
+typical; 0.464 nJ with the old chain, which drew 20 uA against 46 uA now) and the model bench's
+noise at the trim point (0.049 LSB rms, 9.98 effective bits), the figure of merit E / 2^ENOB is
+946 fJ a conversion step.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| one conversion of an 8 pF bench sensor at C_P = 8 pF, code against C_S over the fine unit | at most 1 | 0.14856 | LSB | typ_1p20V_27C | 0.14856 | 0.14856 | met on the schematic |
-| one conversion of an 8 pF bench sensor at C_P = 8 pF, code against C_S over the fine unit | at most 2 | 0.50852 | LSB | fast_1p32V_125C | 0.14856 | 0.50852 | met on the schematic |
-| first conversion begun after rst_n is released, 1 us after the supplies, ramped from 0 V, settle; 8 pF sensor at C_P = 8 pF; no initial conditions | at most 2 | 0.51084 | LSB | fast_1p32V_125C | 0.14976 | 0.51084 | met on the schematic |
-| I1 in its auto-zero loop, worst over the input node's least and largest capacitance | at least 60 | 89.849 | deg | slow_1p08V_m40C | 89.849 | 90.815 | met on the schematic |
+| one conversion of an 8 pF bench sensor at C_P = 8 pF, code against C_S over the fine unit | at most 1 | 0.16416 | LSB | typ_1p20V_27C | 0.16416 | 0.16416 | met on the schematic |
+| one conversion of an 8 pF bench sensor at C_P = 8 pF, code against C_S over the fine unit | at most 2 | 0.56282 | LSB | slow_1p08V_m40C | 0.16416 | 0.56282 | met on the schematic |
+| first conversion begun after rst_n is released, 1 us after the supplies, ramped from 0 V, settle; 8 pF sensor at C_P = 8 pF; no initial conditions | at most 2 | 0.50353 | LSB | fast_1p32V_125C | 0.17233 | 0.50353 | met on the schematic |
+| I1 in its auto-zero loop, worst over the input node's least and largest capacitance | at least 60 | 84.639 | deg | slow_1p08V_m40C | 84.639 | 88.496 | met on the schematic |
 | \|code(C_P = 16 pF) - code(C_P = 0)\| at C_S = 8 pF, before trim, extracted core | at most 1 | 0 | LSB | typ_1p20V_27C | 0 | 0 | met on the schematic |
-| worst \|code - C_S / fine unit\| over C_S = 1, 4, 8, 12, 15 pF at C_P = 8 pF, after trim | at most 1 | 0.425 | LSB | typ_1p20V_27C | 0.425 | 0.425 | met on the schematic |
-| worst \|code - C_S / fine unit\| over C_S = 1, 4, 8, 12, 15 pF at C_P = 8 pF, after trim | at most 2 | 11.084 | LSB | fast_1p32V_125C | 0.425 | 11.084 | missed on the schematic |
-| as codes_corners, with fixed-seed mismatch; trim repeated for each seed | at most 2 | 1.285 | LSB | typ_1p20V_27C sample 2 | 0.358 | 1.285 | met on the schematic |
-| \|code(125 C) - code(-40 C)\| at C_S = 8 pF, C_P = 8 pF, after trim at 1.2 V and 27 C | at most 1 | 1 | LSB | fast_1p32V_125C | 0 | 1 | met on the schematic |
-| \|code(1.32 V) - code(1.08 V)\| at C_S = 8 pF, C_P = 8 pF, after trim at 1.2 V and 27 C | at most 1 | 0 | LSB | typ_1p20V_27C | 0 | 0 | met on the schematic |
+| worst \|code - C_S / fine unit\| over C_S = 1, 4, 8, 12, 15 pF at C_P = 8 pF, after trim | at most 1 | 0.686 | LSB | typ_1p20V_27C | 0.686 | 0.686 | met on the schematic |
+| worst \|code - C_S / fine unit\| over C_S = 1, 4, 8, 12, 15 pF at C_P = 8 pF, after trim | at most 2 | 11.058 | LSB | fast_1p32V_125C | 0.686 | 11.058 | missed on the schematic |
+| as codes_corners, with fixed-seed mismatch; trim repeated for each seed | at most 2 | 0.848 | LSB | typ_1p20V_27C sample 5 | 0.343 | 0.848 | met on the schematic |
+| \|code(125 C) - code(-40 C)\| at C_S = 8 pF, C_P = 8 pF, after trim at 1.2 V and 27 C | at most 1 | 1 | LSB | slow_1p08V_m40C | 0 | 1 | met on the schematic |
+| \|code(1.32 V) - code(1.08 V)\| at C_S = 8 pF, C_P = 8 pF, after trim at 1.2 V and 27 C | at most 1 | 1 | LSB | slow_1p08V_m40C | 0 | 1 | met on the schematic |
 | extracted coarse unit over the mean fine unit (fine full scale / 63), from the netlists that the converter benches simulate | at least 61.95, at most 62.05 | 61.995 |  | fast_1p32V_125C | 61.995 | 61.995 | met on the schematic |
 | measured weight (test-mode code minus zero-input code) minus the ratio rounded | at least 0, at most 0 | 0 |  | typ_1p20V_27C | 0 | 0 | met on the schematic |
-| model after trim, extracted unit values; against the end-point line of the trimmed code, over codes 0 to 993 | at most 1 | 0.1508 | LSB | fast_1p32V_125C | 0.0601 | 0.1508 | met on the schematic |
-| model after trim, extracted unit values; against the end-point line of the trimmed code, over codes 0 to 993 | at most 0.5 | 0.1001 | LSB | fast_1p32V_125C | 0.0501 | 0.1001 | met on the schematic |
+| model after trim, extracted unit values; against the end-point line of the trimmed code, over codes 0 to 993 | at most 1 | 0.0873 | LSB | fast_1p32V_125C | 0.057 | 0.0873 | met on the schematic |
+| model after trim, extracted unit values; against the end-point line of the trimmed code, over codes 0 to 993 | at most 0.5 | 0.0502 | LSB | fast_1p32V_125C | 0.0501 | 0.0502 | met on the schematic |
 | model after trim, extracted unit values; against the end-point line of the trimmed code, over codes 0 to 993 | at most 0 | 0 |  | typ_1p20V_27C | 0 | 0 | met on the schematic |
-| as inl, with the kit's capacitor mismatch | at most 1 | 0.1783 | LSB | typ_1p20V_27C sample 3 | 0.0838 | 0.1783 | met on the schematic |
-| as dnl, with the kit's capacitor mismatch | at most 0.5 | 0.2501 | LSB | typ_1p20V_27C sample 3 | 0.0501 | 0.2501 | met on the schematic |
+| as inl, with the kit's capacitor mismatch | at most 1 | 0.1406 | LSB | typ_1p20V_27C sample 3 | 0.0803 | 0.1406 | met on the schematic |
+| as dnl, with the kit's capacitor mismatch | at most 0.5 | 0.2502 | LSB | typ_1p20V_27C sample 3 | 0.05 | 0.2502 | met on the schematic |
 | as missing_codes, with the kit's capacitor mismatch | at most 0 | 0 |  | typ_1p20V_27C sample 1 | 0 | 0 | met on the schematic |
-| all supplies over one whole conversion at C_S = 15 pF, C_P = 16 pF | at most 2.2 | 0.46358 | nJ | typ_1p20V_27C | 0.46358 | 0.46358 | met on the schematic |
-| worst \|model code - transistor code\| at C_S = 1, 4, 8, 12, 15 pF, C_P = 8 pF, after trim | at most 1 | 0 | LSB | typ_1p20V_27C | 0 | 0 | met on the schematic |
+| all supplies over one whole conversion at C_S = 15 pF, C_P = 16 pF | at most 2.2 | 0.95475 | nJ | typ_1p20V_27C | 0.95475 | 0.95475 | met on the schematic |
+| worst \|model code - transistor code\| at C_S = 1, 4, 8, 12, 15 pF, C_P = 8 pF, after trim | at most 1 | 1 | LSB | typ_1p20V_27C | 1 | 1 | met on the schematic |
 | logic_bench | at most 0 | 0 |  | typ_1p20V_27C | 0 | 0 | met |
 | logic_reset | at most 0 | 0 |  | typ_1p20V_27C | 0 | 0 | met |
 | flow_route | at most 0 | 0 |  | typ_1p20V_27C | 0 | 0 | met |
-| flow_setup | at least 0 | 8.0852 | ns | typ_1p20V_27C | 8.0852 | 8.0852 | met |
-| flow_hold | at least 0 | 0.0941 | ns | typ_1p20V_27C | 0.0941 | 0.0941 | met |
+| flow_setup | at least 0 | 8.3871 | ns | typ_1p20V_27C | 8.3871 | 8.3871 | met |
+| flow_hold | at least 0 | 0.0922 | ns | typ_1p20V_27C | 0.0922 | 0.0922 | met |
 | \|code(C_P = 32 pF) - code(C_P = 0)\| at C_S = 8 pF, before trim | at most 1 | 0 | LSB | typ_1p20V_27C | 0 | 0 | met on the schematic (stretch) |
-| as inl | at most 0.5 | 0.1508 | LSB | fast_1p32V_125C | 0.0601 | 0.1508 | met on the schematic (stretch) |
-| 0.1 LSB at V_X from the opposite rail at 52 pF, through all five stages, at ss, 1.08 V, 125 C | at most 400 |  | ns |  |  |  | not measured |
-| worst \|code - C_S / fine unit\| over the points of C_S = 1, 4, 8, 12, 15 pF below that corner's full scale, after trim | at most 2 | 0.835 | LSB | slow_1p08V_m40C | 0.425 | 0.835 | met on the schematic |
-| lowest V_X over the trials and the return that follows, C_S = 14 pF, C_P = 0; at -0.05 V the switch's junctions took 27 fC in 1 us at fast | at least 0.15 | 0.087612 | V | fast_1p32V_125C | 0.087612 | 0.39536 | missed on the schematic |
-| sensor reading at the last decision, moved by a 2 mV vdda step just after the switch opens, C_S = 14 pF, C_P = 16 pF | at most 0.5 | 0.44447 | LSB | slow_1p08V_m40C | 0.11852 | 0.44447 | met on the schematic |
-| worst \|code(C_P = 16 pF) - code(C_P = 0)\| at C_S = 1 pF and 14 pF, before trim | at most 1 | 1 | LSB | slow_1p08V_m40C | 0 | 1 | met on the schematic |
-| as codes_in_range, with fixed-seed mismatch; trim repeated for each seed | at most 2 | 1.285 | LSB | typ_1p20V_27C sample 2 | 0.358 | 1.285 | met on the schematic |
+| as inl | at most 0.5 | 0.0873 | LSB | fast_1p32V_125C | 0.057 | 0.0873 | met on the schematic (stretch) |
+| 0.1 LSB at V_X from the opposite rail at 52 pF, through all five stages, at ss, 1.08 V, 125 C | at most 400 | 803.51 | ns | slow_1p08V_m40C temp=125 | 803.51 | 803.51 | missed on the schematic |
+| worst \|code - C_S / fine unit\| over the points of C_S = 1, 4, 8, 12, 15 pF below that corner's full scale, after trim | at most 2 | 0.84 | LSB | slow_1p08V_m40C | 0.686 | 0.84 | met on the schematic |
+| lowest V_X over the trials and the return that follows, C_S = 14 pF, C_P = 0; at -0.05 V the switch's junctions took 27 fC in 1 us at fast | at least 0.15 | 0.21373 | V | fast_1p32V_125C | 0.21373 | 0.37066 | met on the schematic |
+| sensor reading at the last decision, moved by a 2 mV vdda step just after the switch opens, C_S = 14 pF, C_P = 16 pF | at most 0.5 | 0.036863 | LSB | typ_1p20V_27C | 0.0031847 | 0.036863 | met on the schematic |
+| worst \|code(C_P = 16 pF) - code(C_P = 0)\| at C_S = 1 pF and 14 pF, before trim | at most 1 | 1 | LSB | fast_1p32V_125C | 0 | 1 | met on the schematic |
+| as codes_in_range, with fixed-seed mismatch; trim repeated for each seed | at most 2 | 0.848 | LSB | typ_1p20V_27C sample 5 | 0.343 | 0.848 | met on the schematic |
 | start sampled in idle and during the reset after rst_n, mode latched with it, start ignored during a conversion, only rst_n aborts, code clamps at 0 and 1023 | at most 0 | 0 |  | typ_1p20V_27C | 0 | 0 | met |
 
 ## 3. Layout
@@ -175,8 +180,10 @@ step.
 The four cells of the core are drawn by one Magic Tcl script each (`layout/`), built by `make
 layout` into `build/layout/`. Both arrays are built from one 16 fF unit cell on a 4.72 um pitch
 with identical local wiring and a ring of dummies, `cdac_fine` in common centroid; the latch's
-input pair and I1's input pair are interdigitated, and V_X runs on one metal3 track between vss
-shields in the chain. The latch and the chain share their device-row and channel-routing
+input pair is interdigitated. In the chain V_X runs on one metal3 track between vss shields from
+the top plate of I1's coupling capacitor CCP to its NMOS input, I1 stands next to I2, and the hold
+capacitors of the sampled bias stand over their switches; CCP and the two hold capacitors take
+most of the chain's area. The latch and the chain share their device-row and channel-routing
 procedures, which `layout/common.tcl` holds with the via and rectangle helpers. The picture below shows the drawn cells at one scale (`make pictures`, from
 `tools/layout_png.py`; the PNG is generated and committed with its generator).
 
@@ -186,7 +193,7 @@ The areas below are the sign-off's `CELL.area_um2` figures from the same CI run.
 
 | Cell | Area (um^2) | Configuration |
 |---|---|---|
-| `chain` | 8815.8 | `signoff/chain.toml` |
+| `chain` | 30944.2 | `signoff/chain.toml` |
 | `latch` | 1245.2 | `signoff/latch.toml` |
 | `cdac_fine` | 3002.7 | `signoff/cdac_fine.toml` |
 | `ccoarse_unit` | 2826.6 | `signoff/ccoarse_unit.toml` |
@@ -227,78 +234,79 @@ rst_n is released at 1.2 us, the 16-clock reset follows, and the first conversio
 28.5 us; later conversions in the same transient take 16 us each. Benches that measure the fine
 unit by charge run one more conversion with the sense pin held.
 
-The first conversion (0 to 29.2 us) took 53 s alone on one core at typ on the extracted core,
-against a budget of 60 s (the `convert` deck of `signoff sim signoff/paucap.toml convert
---corner typ_1p20V_27C` on commit 6e20dc3, cut at 29.2 us and run with ngspice alone); the whole
-`convert` bench, with its held conversion, took 99 s. The times below are wall times of each run
-in the CI run above (commit 08b363c), from the first file of the run to its last write (made by
-`tools/bench_times.py`). Eight runs shared the eight cores, so they are longer than on a quiet
-machine. That CI run took 1427 s in all, of which the sign-off runs took 1412 s and the
-converter's spec check 1208 s; the converter's three faults took 137 s. The `model` runs
-simulate no conversion on transistors: four block runs, then Icarus (the trim, a ramp of about
-20,000 conversions of the model, and 200 trimmed parts). `logic`,
-`reset` and `flow` run no ngspice; the flow is the stock OpenROAD flow on one core.
+One conversion bench (the `convert` deck, two conversions) took 123 s alone on one core at typ
+on the extracted core with the KLU solver, 194 s with Sparse 1.3, and 104 s with the old chain's
+schematic in place of the chain (notes/ci-klu-solver.md; the deck of `signoff sim
+signoff/paucap.toml convert --corner typ_1p20V_27C` on commit 8f6665c, run with ngspice alone). The
+times below are wall times of each run in the CI run above (commit 3f7e972), from the first file
+of the run to its last write (made by `tools/bench_times.py`); they add up to 16 646 s of one
+core. Eight runs shared the eight cores, so they are longer than on a quiet machine. That CI run
+took 2690 s in all, over the 30 minutes that the project aims at, of which the sign-off runs took
+2664 s and the converter's spec check 2269 s; the converter's three faults took 266 s. The `model`
+runs simulate no conversion on transistors: four block runs, then Icarus (the trim, a ramp of
+about 20,000 conversions of the model, and 200 trimmed parts). `logic`, `reset` and `flow` run no
+ngspice; the flow is the stock OpenROAD flow on one core.
 
 | Bench | Corner or sample | Conversions | Seconds |
 |---|---|---|---|
-| agree | typ_1p20V_27C | 7 | 333 |
-| az_loop | fast_1p32V_125C | 0 | 2 |
-| az_loop | slow_1p08V_m40C | 0 | 4 |
-| az_loop | typ_1p20V_27C | 0 | 3 |
-| chain_resolve | slow_1p08V_m40C_temp_125 | 0 | 358 |
-| codes | fast_1p32V_125C | 9 | 393 |
-| codes | slow_1p08V_m40C | 9 | 489 |
-| codes | typ_1p20V_27C | 9 | 428 |
-| codes | typ_1p20V_27C_sample_1 | 9 | 417 |
-| codes | typ_1p20V_27C_sample_2 | 9 | 440 |
-| codes | typ_1p20V_27C_sample_3 | 9 | 432 |
-| codes | typ_1p20V_27C_sample_4 | 9 | 410 |
-| codes | typ_1p20V_27C_sample_5 | 9 | 421 |
-| convert | fast_1p32V_125C | 2 | 106 |
-| convert | slow_1p08V_m40C | 2 | 138 |
-| convert | typ_1p20V_27C | 2 | 111 |
-| cp_shift | fast_1p32V_125C | 3 | 156 |
-| cp_shift | slow_1p08V_m40C | 3 | 198 |
-| cp_shift | typ_1p20V_27C | 3 | 165 |
-| cp_shift_edges | fast_1p32V_125C | 4 | 171 |
-| cp_shift_edges | slow_1p08V_m40C | 4 | 185 |
-| cp_shift_edges | typ_1p20V_27C | 4 | 191 |
-| energy | typ_1p20V_27C | 1 | 52 |
-| flow | typ_1p20V_27C | 0 | 86 |
+| agree | typ_1p20V_27C | 7 | 716 |
+| az_loop | fast_1p32V_125C | 0 | 4 |
+| az_loop | slow_1p08V_m40C | 0 | 10 |
+| az_loop | typ_1p20V_27C | 0 | 6 |
+| chain_resolve | slow_1p08V_m40C_temp_125 | 0 | 172 |
+| codes | fast_1p32V_125C | 9 | 759 |
+| codes | slow_1p08V_m40C | 9 | 854 |
+| codes | typ_1p20V_27C | 9 | 808 |
+| codes | typ_1p20V_27C_sample_1 | 9 | 832 |
+| codes | typ_1p20V_27C_sample_2 | 9 | 788 |
+| codes | typ_1p20V_27C_sample_3 | 9 | 799 |
+| codes | typ_1p20V_27C_sample_4 | 9 | 779 |
+| codes | typ_1p20V_27C_sample_5 | 9 | 752 |
+| convert | fast_1p32V_125C | 2 | 193 |
+| convert | slow_1p08V_m40C | 2 | 220 |
+| convert | typ_1p20V_27C | 2 | 206 |
+| cp_shift | fast_1p32V_125C | 3 | 312 |
+| cp_shift | slow_1p08V_m40C | 3 | 359 |
+| cp_shift | typ_1p20V_27C | 3 | 288 |
+| cp_shift_edges | fast_1p32V_125C | 4 | 371 |
+| cp_shift_edges | slow_1p08V_m40C | 4 | 392 |
+| cp_shift_edges | typ_1p20V_27C | 4 | 396 |
+| energy | typ_1p20V_27C | 1 | 112 |
+| flow | typ_1p20V_27C | 0 | 148 |
 | handshake | typ_1p20V_27C | 0 | 0 |
-| logic | typ_1p20V_27C | 0 | 2 |
-| model | fast_1p32V_125C | 0 | 76 |
-| model | slow_1p08V_m40C | 0 | 80 |
-| model | typ_1p20V_27C | 0 | 75 |
-| model | typ_1p20V_27C_sample_1 | 0 | 76 |
-| model | typ_1p20V_27C_sample_10 | 0 | 72 |
-| model | typ_1p20V_27C_sample_2 | 0 | 74 |
-| model | typ_1p20V_27C_sample_3 | 0 | 73 |
-| model | typ_1p20V_27C_sample_4 | 0 | 72 |
-| model | typ_1p20V_27C_sample_5 | 0 | 74 |
-| model | typ_1p20V_27C_sample_6 | 0 | 69 |
-| model | typ_1p20V_27C_sample_7 | 0 | 67 |
-| model | typ_1p20V_27C_sample_8 | 0 | 70 |
-| model | typ_1p20V_27C_sample_9 | 0 | 65 |
-| powerup | fast_1p32V_125C | 2 | 114 |
-| powerup | slow_1p08V_m40C | 2 | 139 |
-| powerup | typ_1p20V_27C | 2 | 121 |
-| ratio | fast_1p32V_125C | 2 | 70 |
-| ratio | slow_1p08V_m40C | 2 | 68 |
-| ratio | typ_1p20V_27C | 2 | 64 |
-| reset | typ_1p20V_27C | 0 | 9 |
-| sense_window | fast_1p32V_125C | 1 | 47 |
-| sense_window | slow_1p08V_m40C | 1 | 58 |
-| sense_window | typ_1p20V_27C | 1 | 52 |
-| supply_step | fast_1p32V_125C | 3 | 121 |
-| supply_step | slow_1p08V_m40C | 3 | 141 |
-| supply_step | typ_1p20V_27C | 3 | 143 |
-| temp_shift | fast_1p32V_125C | 4 | 157 |
-| temp_shift | slow_1p08V_m40C | 4 | 167 |
-| temp_shift | typ_1p20V_27C | 4 | 159 |
-| vdd_shift | fast_1p32V_125C | 4 | 144 |
-| vdd_shift | slow_1p08V_m40C | 4 | 179 |
-| vdd_shift | typ_1p20V_27C | 4 | 154 |
+| logic | typ_1p20V_27C | 0 | 3 |
+| model | fast_1p32V_125C | 0 | 148 |
+| model | slow_1p08V_m40C | 0 | 148 |
+| model | typ_1p20V_27C | 0 | 142 |
+| model | typ_1p20V_27C_sample_1 | 0 | 142 |
+| model | typ_1p20V_27C_sample_10 | 0 | 166 |
+| model | typ_1p20V_27C_sample_2 | 0 | 134 |
+| model | typ_1p20V_27C_sample_3 | 0 | 162 |
+| model | typ_1p20V_27C_sample_4 | 0 | 135 |
+| model | typ_1p20V_27C_sample_5 | 0 | 161 |
+| model | typ_1p20V_27C_sample_6 | 0 | 175 |
+| model | typ_1p20V_27C_sample_7 | 0 | 172 |
+| model | typ_1p20V_27C_sample_8 | 0 | 147 |
+| model | typ_1p20V_27C_sample_9 | 0 | 176 |
+| powerup | fast_1p32V_125C | 2 | 217 |
+| powerup | slow_1p08V_m40C | 2 | 231 |
+| powerup | typ_1p20V_27C | 2 | 226 |
+| ratio | fast_1p32V_125C | 2 | 116 |
+| ratio | slow_1p08V_m40C | 2 | 137 |
+| ratio | typ_1p20V_27C | 2 | 122 |
+| reset | typ_1p20V_27C | 0 | 11 |
+| sense_window | fast_1p32V_125C | 1 | 123 |
+| sense_window | slow_1p08V_m40C | 1 | 138 |
+| sense_window | typ_1p20V_27C | 1 | 120 |
+| supply_step | fast_1p32V_125C | 4 | 340 |
+| supply_step | slow_1p08V_m40C | 4 | 388 |
+| supply_step | typ_1p20V_27C | 4 | 405 |
+| temp_shift | fast_1p32V_125C | 4 | 286 |
+| temp_shift | slow_1p08V_m40C | 4 | 294 |
+| temp_shift | typ_1p20V_27C | 4 | 273 |
+| vdd_shift | fast_1p32V_125C | 4 | 292 |
+| vdd_shift | slow_1p08V_m40C | 4 | 331 |
+| vdd_shift | typ_1p20V_27C | 4 | 309 |
 
 ## 6. Layout of the repository
 

@@ -30,7 +30,7 @@ c7c9c58); the crossing figures are in the crossing table (Paucap corner crossing
 | E5 | energy window missed the largest draw | `energy` | fixed: one whole 16-clock period from 14.6 to 30.6 us, from vdda, vref and vddd |
 | E6 | DAC plates fell before exc rose | row `sense_window` | fixed: exc, ped and test return first and the DAC plates fall in three groups; the lowest V_X is in the first coarse trials, 0.214 V at fast against 0.15 V |
 | E7 | the fine unit was summed by instance path | `convert`, `codes`, `powerup` | fixed: the fine unit is measured by charge on the converter's own array in the conversion run (`benches/unit.inc`, tests in `tests/test_unit.py`) |
-| E8 | resolution at ss, 1.08 V, 125 C | row `chain_resolve_slow_hot` | listed: resolved in both directions now, 806 ns on the extracted chain (473 ns on the schematic) against 400 ns (`signoff/pending`, `signoff/attempts/chain_resolve_5` to `_7`) |
+| E8 | resolution at ss, 1.08 V, 125 C | row `chain_resolve_slow_hot` | listed: resolved in both directions now, 804 ns on the extracted chain (473 ns on the schematic) against 400 ns (`signoff/pending`, `signoff/attempts/chain_resolve_5` to `_7`) |
 | F1 | trip-point window against the step rule | `chain_ac`, `chain_vdda_step` | met: V_M1 0.502 / 0.539 / 0.502 V (typ / slow / fast) against floors of 0.45 / 0.42 / 0.48 V, at least 22 mV above each; the step rule holds |
 | F2 | sense window on the wrong conversion | row `sense_window` | the row runs at C_S = 14 pF, C_P = 0 |
 | F3 | supply step as a difference of codes | row `supply_step` | the bench reads the last residue from I1's output, in LSB (`benches/residue.inc`, tests in `tests/test_residue.py`); the reference is the second conversion, since the first after rst_n carries the chain's start-up at slow |
@@ -39,7 +39,7 @@ c7c9c58); the crossing figures are in the crossing table (Paucap corner crossing
 | G2 | brick-wall noise estimate | `chain_noise`, tests in `tests/test_cds_noise.py` | fixed: the output density is weighted by the correlated double sample of the auto-zero for the first decision (2 us after the switch opens) and the last (11 us), with the loop's own response, plus the switch's sampled noise |
 | G3 | I1's pole, slow-hot resolution, trip point at fast | `chain_ac`, `chain_resolve`, rows `sense_window`, `chain_resolve_slow_hot` | partly: V_M1 meets its floor at every corner and `sense_window` is met (0.214 V at fast); the slow-hot resolution and I1's first pole stay listed (E1, E8) |
 | G4 | 15 pF above full scale at cap bcs | `codes` | out of reach in the lock with three attempt records; the row runs and prints as unmet |
-| G5 | the logic's clock power | `flow` | fixed: seven integrated clock gates; 1.21 uW, 0.0194 nJ a conversion against 0.02 nJ (flow bench of the CI run of 08b363c), with `logic_bench`, `logic_reset` and the flow rows met |
+| G5 | the logic's clock power | `flow` | fixed: seven integrated clock gates; 1.21 uW, 0.0194 nJ a conversion against 0.02 nJ (flow bench of the CI run of 3f7e972), with `logic_bench`, `logic_reset` and the flow rows met |
 | G6 | reset length, two starts, measure-mode length in the plan | `logic_bench`; datasheet, section 7 | fixed: the plan follows the logic and the datasheet states the 2.5 clocks, the 12 clocks and the first start's mode |
 | H1 | I1's rail a1 held only by the replica | rows `a1_impedance`, `shunt_pm`, `startup`, `chain_vdda_step` of `signoff/chain.toml`; `chain_ac`, `chain_noise`; row `supply_step` | fixed: a flipped voltage follower holds a1 at a replica's level under a constant header current; a1 at 10 kHz 247-309 Ohm, shunt loop phase margin 81.9-85.0 deg, start-up 3.1-14.7 us from the supply's 99 %, all on the extracted chain; I1's gm 212 / 179 / 240 uS |
 | H2 | trip point at fast | `chain_ac`; row `sense_window` | fixed: MN1 0.75/0.9 um in three fingers, V_M1 0.502 / 0.539 / 0.502 V, 22 mV above the fast floor; `sense_window` 0.214 V at fast |
@@ -49,4 +49,4 @@ c7c9c58); the crossing figures are in the crossing table (Paucap corner crossing
 | H6 | current is not the limit | `chain_idd` | the chain draws 46.2 uA at typ against 60 uA |
 | H7 | chain_out_cm's operating point | row `chain_out_cm` of `signoff/chain.toml` | fixed: a settled transient ramp with a hold at the trip point; at most 0.462 V, at slow |
 
-The corner crossings of the specification's ranges (slow and hot, fast at low supply, fast and cold, slow at high supply, transistors against passives, and split supplies) were run once outside the sign-off, with each block's shortest bench and one conversion (Paucap corner crossings, made by `make crossings` on commit c60078b). The converter converts the 8 pF sensor within 0.64 LSB at every crossing. No block stops working there. The misses are the chain budgets already listed (A0 about 93 and V_M1 0.36-0.37 V at the fast crossings; I1's first pole up to 304 ns at slow and high supply) and the latch at slow with a 0.7 V common mode (137 ns with passives at bcs), which lies above the chain's output range (row `chain_out_cm`: at most 0.462 V, at slow).
+The corner crossings of the specification's ranges (slow and hot, fast at low supply, fast and cold, slow at high supply, transistors against passives, and split supplies) were run once outside the sign-off, with each block's shortest bench and one conversion (Paucap corner crossings, made by `make crossings` on commit 017428a, whose netlists are those of the CI run). The converter converts the 8 pF sensor within 1.06 LSB at every crossing (at fast with a 1.08 V supply). No block stops working there. The chain's A0 is at least 108 and its gm at least 181 uS at every crossing; its trip point is 0.437 V at ff, 1.32 V, -40 C, under that crossing's 0.48 V floor (0.25 vref + 0.15 V), since MN1's threshold rises in the cold, and its first pole reaches 150 ns with vdda at 1.08 V and vref at 1.32 V. The latch at slow with passives at bcs takes 137 ns (its common mode there lies above the chain's output range, row `chain_out_cm`: at most 0.462 V, at slow).

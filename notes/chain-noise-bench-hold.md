@@ -13,4 +13,5 @@ sees. Fixes: lh = 1 TH for the noise bench (chain_held.inc's parameter; 1 MH
 stays the default, since a transient with 1 TH stops at its first step),
 10 TOhm noiseless across each inductor, and the noise band from 100 Hz, where
 the weighting (2 pi f T)^2 is under 5e-5 at the last trial: 0.105 / 0.113 /
-0.148 LSB (typ / slow / fast), schematic.
+0.148 LSB (typ / slow / fast) on the schematic of commit 076b052, and 0.0999 / 0.112 / 0.125 LSB
+on that of f94361c.

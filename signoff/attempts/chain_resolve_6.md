@@ -13,3 +13,6 @@ Figure: 473 ns on the schematic (455 / 473 ns up / down at 52 pF, 346 / 354 ns a
 806 ns on the extraction (399 / 806 ns at 52 pF, 392 / 456 ns at 17.5 pF), against 820.8 ns on the
 old chain's schematic and no value on its extraction. I1's first pole there is 67 ns (chain_ac.sp at
 ss, 1.08 V, 125 C), A0 174.
+
+With the bench's later 2 ns step limit and one injection run for each C_IN, the clean-clone CI run
+of commit 3f7e972 read 803.5 ns there.
