@@ -78,8 +78,9 @@ The table below is signoff's `spec/table.md` from `bash .ci/run` in a clean clon
 `signoff run` on every configuration in `signoff/`; the run took 2690 s on eight cores and exited
 0. That is over the project's aim of 30 minutes: the rebuilt chain doubled the converter's
 simulation time, and the KLU solver won back about a third of it (notes/ci-klu-solver.md, section
-5 below). Later commits change only the documentation, the crossing table and the wording of one
-open item. The four cells of the core (`chain`, `latch`, `cdac_fine`, `ccoarse_unit`) are drawn and
+5 below). Later commits change only the documentation, the crossing table, the run-time table's
+conversion count for supply_step and the wording of one open item. The four cells of the core
+(`chain`, `latch`, `cdac_fine`, `ccoarse_unit`) are drawn and
 every converter bench simulates them from their C-only extraction, so `cp_shift`, `ratio`,
 `weight` and every other converter row are judged on the extracted core. `excdrv`, `azsw`, the
 buffers and the decoupling lie outside the core and stay schematic, which is why the sign-off
