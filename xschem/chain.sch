@@ -181,7 +181,7 @@ C {lab_pin.sym} 840 -730 2 0 {name=l103 sig_type=std_logic lab=nr}
 C {lab_pin.sym} 800 -700 0 0 {name=l104 sig_type=std_logic lab=sr}
 C {lab_pin.sym} 840 -670 2 0 {name=l105 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 840 -700 2 0 {name=l106 sig_type=std_logic lab=vss}
-T {replica of MN1's old finger: sr follows V_M1, 50 mV above it} 930 -710 0 0 0.2 0.2 {}
+T {narrow replica: sr follows V_M1, about 50 mV above it} 930 -710 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 820 -580 0 0 {name=MRC w=4u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 840 -610 2 0 {name=l107 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 800 -580 0 0 {name=l108 sig_type=std_logic lab=vbr}
@@ -254,7 +254,7 @@ C {lab_pin.sym} 1400 -1090 2 0 {name=l151 sig_type=std_logic lab=fr}
 C {lab_pin.sym} 1360 -1060 0 0 {name=l152 sig_type=std_logic lab=bha}
 C {lab_pin.sym} 1400 -1030 2 0 {name=l153 sig_type=std_logic lab=vfg}
 C {lab_pin.sym} 1400 -1060 2 0 {name=l154 sig_type=std_logic lab=vss}
-T {samples the FVF gate} 1490 -1070 0 0 0.2 0.2 {}
+T {samples the FVF gate; narrowest switch, least injection on CH1} 1490 -1070 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 -940 0 0 {name=CH1 model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 -970 2 0 {name=l155 sig_type=std_logic lab=vfg}
 C {lab_pin.sym} 1400 -910 2 0 {name=l156 sig_type=std_logic lab=vss}
@@ -334,7 +334,7 @@ C {lab_pin.sym} 2520 -730 2 0 {name=l201 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 2480 -700 0 0 {name=l202 sig_type=std_logic lab=vx}
 C {lab_pin.sym} 2520 -670 2 0 {name=l203 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2520 -700 2 0 {name=l204 sig_type=std_logic lab=vss}
-T {input on vx: sets V_M1 near 0.5 V at fast, 40 mV lower at slow than 0.4u/0.6u: the switch's gate drive} 2610 -710 0 0 0.2 0.2 {}
+T {input on vx: sets V_M1, 0.502 / 0.539 / 0.502 V; 54 mV lower at slow than 0.4u/0.6u x 2, for the switch's gate drive} 2610 -710 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -580 0 0 {name=MRL w=4u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2520 -610 2 0 {name=l205 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 2480 -580 0 0 {name=l206 sig_type=std_logic lab=vbr}
@@ -393,7 +393,7 @@ C {lab_pin.sym} 3080 -370 2 0 {name=l239 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 3040 -340 0 0 {name=l240 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 3080 -310 2 0 {name=l241 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3080 -340 2 0 {name=l242 sig_type=std_logic lab=vss}
-T {shunt replica} 3170 -350 0 0 0.2 0.2 {}
+T {shunt replica, as MN2} 3170 -350 0 0 0.2 0.2 {}
 T {I3} 3520 -1140 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3620 -1060 0 0 {name=MH3 w=4u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3640 -1090 2 0 {name=l243 sig_type=std_logic lab=vdda}

@@ -78,8 +78,9 @@ The table below is signoff's `spec/table.md` from `bash .ci/run` in a clean clon
 `signoff run` on every configuration in `signoff/`; the run took 2690 s on eight cores and exited
 0. That is over the project's aim of 30 minutes: the rebuilt chain doubled the converter's
 simulation time, and the KLU solver won back about a third of it (notes/ci-klu-solver.md, section
-5 below). Later commits change only the documentation, the crossing table, the run-time table's
-conversion count for supply_step and the wording of one open item. The four cells of the core
+5 below). Later commits change only the documentation, schematic comments, attempt records, the
+crossing table, the run-time table's conversion count for supply_step and the open items'
+wording, with one project item added (chain_leak). The four cells of the core
 (`chain`, `latch`, `cdac_fine`, `ccoarse_unit`) are drawn and
 every converter bench simulates them from their C-only extraction, so `cp_shift`, `ratio`,
 `weight` and every other converter row are judged on the extracted core. `excdrv`, `azsw`, the
@@ -109,8 +110,9 @@ every row with its source, the vref ripple limit that follows from the supply-st
 open items.
 
 The chain's own budgets are measured by block benches outside the sign-off (`tools/ngrun CORNER
-benches/NAME.sp` on the schematic, figures below from commit f94361c, whose chain is that of the
-CI run above). I1 runs from a rail held by a flipped voltage follower at a replica's level, its
+benches/NAME.sp` on the schematic; the figures below come from runs on commits f94361c to
+1c46f1c, all with the chain schematic of f94361c, which is that of the CI run above, and the
+benches of that run unless a commit is named). I1 runs from a rail held by a flipped voltage follower at a replica's level, its
 PMOS input takes V_X through a 4 pF capacitor with its gate sampled while `bh` is high, and its
 NMOS input sets the trip point: V_M1 0.502 / 0.539 / 0.502 V (typ / slow / fast), at least 22 mV
 above the floor of 0.25 vref + 0.15 V; gm 212 / 179 / 240 uS, A0 207 / 240 / 113 (`chain_ac.sp`);
@@ -118,15 +120,16 @@ the reset time constant at 52 pF 231 / 305 / 196 ns (`azsw_reset.sp`); 46.2 uA a
 (`chain_idd.sp`). The chain's own configuration holds the rail's impedance at 10 kHz (at most
 309 Ohm), the follower's phase margin (at least 81.9 deg), the held gates' droop over a
 conversion (at most 0.034 LSB at 52 pF), start-up from zero supplies (at most 14.7 us) and the
-trip point's move with vdda, all on the extracted chain. Its input noise is a .noise estimate
+trip point's move with vdda, all on the extracted chain in the CI run above. Its input noise is a .noise estimate
 weighted by the auto-zero's correlated double sample, from the switch opening to the first
 decision (2 us) and to the last (11 us), plus the switch's sampled noise (`benches/chain_noise.sp`,
 tests in `tests/test_cds_noise.py`): 0.0999 / 0.112 / 0.125 LSB rms at 52 pF against a budget of
-0.1 LSB; at the trim point the model bench reads 0.049 / 0.069 / 0.078 LSB on the extracted chain.
+0.1 LSB; at the trim point the model bench of the CI run reads 0.049 / 0.069 / 0.078 LSB on the
+extracted chain.
 I1's first pole (119 / 93 / 65 ns against 30-48 ns) and the resolution from the opposite rail
 stay listed with their attempt records (`signoff/pending`, `signoff/attempts/chain_*`). The gate
 leakage on V_X, taken as charge along the largest excursion of a conversion
-(`benches/chain_leak.sp`), is 0.041 LSB at typ and 0.108 LSB at slow; at fast that bench's
+(`benches/chain_leak.sp` on commit e1ca9a1), is 0.041 LSB at typ and 0.108 LSB at slow; at fast that bench's
 transient stops at the first trial's step, so no figure is given there. The chain's outputs
 reach the latch with a common mode of at most 0.462 V (row `chain_out_cm` of
 `signoff/chain.toml`, at slow), inside the 0.2-0.6 V range over which the latch's own row holds.

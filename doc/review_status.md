@@ -18,13 +18,13 @@ c7c9c58); the crossing figures are in the crossing table (Paucap corner crossing
 | R6 | auto-zero switch at mid-rail | `az_loop`, `cp_shift`, `temp_shift`; switch benches `azsw_reset`, `azsw_leak` | met: phase margin at least 84.6 deg on the extracted chain; injection at most 0.71 fC; the reset time constant at 52 pF is 231 / 305 / 196 ns (typ / slow / fast, `azsw_reset` at commit f94361c) against 400 ns, since I1's input now lowers V_M1 at slow and its gm is 212 / 179 / 240 uS; at ss, -40 C the switch still charges C_IN slowly from far away (the first conversion after rst_n reads 0.81 LSB apart from the second in `supply_step`, which the powerup row judges at 0.44 LSB) |
 | R7 | residual offset and the weight reading | `ratio`, `codes`, `model` | met: zero-input code 0 and weight 62 at every corner and sample. The model bench measures eps at the trim point from the switch's injected charge and the chain's decision point: 0.037 / 0.035 / 0.064 LSB (typ / slow / fast) and -0.051 to 0.124 LSB over ten mismatch samples, within the 0.2 LSB budget |
 | R8 | V_X window top and a PMOS switch | `cp_shift`, `convert`; NMOS-only switch | switch NMOS-only; the window is now the floor of F1 |
-| R9 | decision window overspent | `codes`, `cp_shift`, chain bench `chain_resolve` | partly: the largest fine bit and a coarse unit settle in under 8 ns at every corner; the chain resolves 0.1 LSB from the opposite rail at 52 pF in 709 ns at typ on the schematic, and at slow and fast one direction is not resolved within the bench (`chain_resolve` in `signoff/pending`: I2's trip point at fast lies 195 uV from V_M1 referred to V_X, beyond the 40 uV step, and at slow the bench's reset leaves V_X unsettled at 52 pF); a saturating trial leaves at most 13 uV on I1's rail (`a1_memory_uv`, typ); every conversion row is met at the three corners |
+| R9 | decision window overspent | `codes`, `cp_shift`, chain bench `chain_resolve` | partly: the largest fine bit and a coarse unit settle in under 8 ns at every corner; the chain resolves 0.1 LSB from the opposite rail at 52 pF in 709 ns at typ on the schematic (commit 219f2ab), and at slow and fast one direction is not resolved within the bench (`chain_resolve` in `signoff/pending`: I2's trip point at fast lies 195 uV from V_M1 referred to V_X, beyond the 40 uV step, and at slow the bench's reset leaves V_X unsettled at 52 pF); a saturating trial leaves at most 13 uV on I1's rail (`a1_memory_uv`, `tools/ngrun typ benches/chain_resolve.sp` on commit 219f2ab); every conversion row is met at the three corners |
 | R10 | run budget | simulation-time table of the project overview (Paucap, section 4) | met: see that table |
 | S1 | one noisy trim reading mistrims the weight | `model` with noise | fixed: on the model with its .noise estimate on (0.24 / 0.18 / 0.28 LSB rms at the trim point, typ / slow / fast, and up to 0.58 LSB over the mismatch samples), 200 parts trimmed with medians of 15 readings differ from the noise-free trim in 0 % at the three corners and 0 to 3 % over ten samples; with single readings in 0 to 12.5 % at the corners and 17 to 46.5 % over the samples |
 | S2 | start and mode handshake undefined | `handshake` bench, row `logic_handshake` | fixed: 0 failures |
 | S3 | the 15 pF miss hides mismatch at the fast corner | row `codes_in_range_mismatch` | fixed: the row holds `in_range_error_lsb` over five seeds |
 | E1 | the chain's stages were not inverters | `chain_ac`, `chain_resolve`, `chain_noise`; `codes`, `cp_shift` | partly: I1 is a cascode inverter whose PMOS input takes V_X through CCP on a rail held by a flipped voltage follower, I2 to I5 cascode inverters; gm 212 / 179 / 240 uS and A0 207 / 240 / 113 meet their budgets; I1's first pole 119 / 93 / 65 ns (30-48 ns) and the noise at 52 pF 0.0999 / 0.112 / 0.125 LSB (0.1) miss at some corners after three new recorded attempts each (`signoff/pending`, `signoff/attempts/chain_*_5` to `_7`, `chain_tau_4` to `_6`); block figures at commit f94361c; every conversion row is met |
-| E2 | gate area on V_X leaked | row `cp_shift_edges`; `chain_leak`; `temp_shift` | partly: only I1's input pair and CCP are on V_X; `chain_leak` takes the charge along the trials of C_S = 1 pF, C_P = 0: 0.041 LSB at typ (700 pA in the MSB trial) and 0.108 LSB at slow (437 pA), with MN1's gate now 0.68 um^2 (`tools/ngrun CORNER benches/chain_leak.sp` on commit 219f2ab); at fast its transient stops at the first trial's 0.5 V step (timestep too small), so the fast figure is not measured; `cp_shift_edges` and `temp_shift` read at most 1 LSB, both within their rows |
+| E2 | gate area on V_X leaked | row `cp_shift_edges`; `chain_leak`; `temp_shift` | partly: only I1's input pair and CCP are on V_X; `chain_leak` takes the charge along the trials of C_S = 1 pF, C_P = 0: 0.041 LSB at typ (700 pA in the MSB trial) and 0.108 LSB at slow (437 pA), with MN1's gate now 0.68 um^2 (`tools/ngrun CORNER benches/chain_leak.sp` on commit e1ca9a1); at fast its transient stops at the first trial's 0.5 V step (timestep too small), so the fast figure is not measured; `cp_shift_edges` and `temp_shift` read at most 1 LSB, both within their rows |
 | E3 | vdda was the charge reference | row `supply_step`; the datasheet's ripple limit | fixed: a `vref` pin for every plate driver with 9.4 pF of MIM on it; the trip point moves by 0.008 / 0.010 / 0.013 of a vdda step over 16 us with the bias held (`chain_vdda_step`, extracted); `supply_step` reads at most 0.037 LSB |
 | E4 | en from vddd drove PMOS on vdda | crossing runs `vdda_high`, `vdda_low`; `chain_idd` | fixed: `en` and `az` are buffered again on vdda inside the chain and the switch; the chain's current is unchanged with `en` from a 1.08 V rail |
 | E5 | energy window missed the largest draw | `energy` | fixed: one whole 16-clock period from 14.6 to 30.6 us, from vdda, vref and vddd |

@@ -8,6 +8,5 @@ Run: the netlist of commit f94361c with XRL's b = 11, `NGRUN_TEMP=125 tools/ngru
 benches/chain_resolve.sp`.
 
 Figure: 398 ns on the schematic (307 / 398 ns at 52 pF, 298 / 287 ns at 17.5 pF); not adopted, since
-A0 falls to 82.5 at fast and the noise rises (chain_tau_6.md). The extraction's i1o wiring and
-I2's input add to the slower direction (806 against 473 ns as drawn), so 398 ns on the schematic
-would not hold extracted.
+A0 falls to 82.5 at fast and the noise rises (chain_tau_6.md). It was not run on an extraction; as
+drawn, the extraction read 806 ns against 473 ns on the schematic.
