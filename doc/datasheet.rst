@@ -298,10 +298,13 @@ typical, after its own trim.
    logic runs in co-simulation and draws no current, so vddd holds only the
    buffers.
 
-Over the energy row's conversion and the model bench's noise at the trim
-point (|trim_noise| rms, |enob| effective bits with the quantization noise),
-the figure of merit E / 2^ENOB is |fom_fj| a conversion step. Both figures
-come from |run|, and ``tools/datasheet_tables.py`` divides them.
+The chain's noise at the trim point is at most |noise_bound| rms, its input
+noise at 52 pF at typical (|noise_run|, a .noise estimate with the
+auto-zero's weighting): the trim point's node is smaller, and the noise
+referred to the input charge falls with the node's capacitance. With the
+quantization noise this gives at least |enob| effective bits, and over the
+energy row's conversion (|run|) the figure of merit E / 2^ENOB is at most
+|fom_fj| a conversion step; ``tools/datasheet_tables.py`` computes both.
 
 5. Reference ripple
 -------------------
@@ -336,13 +339,16 @@ Weight and offset are measured once per part at 1.2 V on every supply and
 4. Apply both to the pins and convert in mode 00.
 
 The median is taken because one reading can be moved by the chain's noise,
-estimated at |trim_noise| rms at the trim point by the model bench (a
-.noise estimate; ngspice transient runs carry no device noise). On the model
-with noise on, |trim_parts| parts trimmed with medians of 15 gave a different
-trim from the noise-free one in |mistrim_median| of cases, and with single
-readings in |mistrim_single| (model bench of |run|). The trim at each process
-corner and mismatch sample on the transistors, one reading per mode, is
-tabulated in Paucap production trim, written by ``make trim``.
+at most |noise_bound| rms at the trim point (section 4; ngspice transient
+runs carry no device noise). On the model with its noise on, |trim_parts|
+parts trimmed with medians of 15 gave a different trim from the noise-free
+one in |mistrim_median| of cases, and with single readings in
+|mistrim_single| (model bench of |run|); the model's noise at the trim point,
+|model_noise| rms, is a lower estimate, since the model holds the chain's
+sampled noise constant in volts below 52 pF, and the 52 pF figure bounds it.
+The trim at each process corner and mismatch sample on the transistors, one
+reading per mode, is tabulated in Paucap production trim, written by
+``make trim``.
 
 7. Timing
 ---------

@@ -69,13 +69,13 @@ class FigureOfMerit(unittest.TestCase):
         # 1.024 nJ over 2^10 steps is 1000 fJ; half a bit fewer gives sqrt(2) more
         with tempfile.TemporaryDirectory() as root:
             run = self.energy_run(Path(root), "energy_nj = 1.024\n")
-            self.assertAlmostEqual(tables.figure_of_merit(run, {"enob_trim": 10.0}), 1000.0, places=6)
-            self.assertAlmostEqual(tables.figure_of_merit(run, {"enob_trim": 9.5}), 1000.0 * 2 ** 0.5, places=6)
+            self.assertAlmostEqual(tables.figure_of_merit(run, 10.0), 1000.0, places=6)
+            self.assertAlmostEqual(tables.figure_of_merit(run, 9.5), 1000.0 * 2 ** 0.5, places=6)
 
     def test_missing_energy_fails(self):
         with tempfile.TemporaryDirectory() as root:
             with self.assertRaises(tables.DataError):
-                tables.figure_of_merit(Path(root), {"enob_trim": 10.0})
+                tables.figure_of_merit(Path(root), 10.0)
             run = self.energy_run(Path(root), "energy_nj = \n")
             with self.assertRaises(tables.DataError):
-                tables.figure_of_merit(run, {"enob_trim": 10.0})
+                tables.figure_of_merit(run, 10.0)

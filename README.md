@@ -79,10 +79,9 @@ The table below is signoff's `spec/table.md` from `bash .ci/run` in a clean clon
 0. That is over the project's aim of 30 minutes: the rebuilt chain doubled the converter's
 simulation time, and the KLU solver won back about a third of it (notes/ci-klu-solver.md, section
 5 below). Later commits change only the documentation, schematic comments, attempt records, the
-crossing table, the run-time table's conversion count for supply_step and the open items'
-wording, with one project item added (chain_leak). The four cells of the core
-(`chain`, `latch`, `cdac_fine`, `ccoarse_unit`) are drawn and
-every converter bench simulates them from their C-only extraction, so `cp_shift`, `ratio`,
+crossing table, the run-time table's conversion count for supply_step, the open items' wording
+and the datasheet tool's noise figure, with one project item added (chain_leak). The four cells
+of the core (`chain`, `latch`, `cdac_fine`, `ccoarse_unit`) are drawn and every converter bench simulates them from their C-only extraction, so `cp_shift`, `ratio`,
 `weight` and every other converter row are judged on the extracted core. `excdrv`, `azsw`, the
 buffers and the decoupling lie outside the core and stay schematic, which is why the sign-off
 still writes "on the schematic". The model rows (`inl`, `dnl`, `missing_codes` and their mismatch
@@ -124,8 +123,8 @@ trip point's move with vdda, all on the extracted chain in the CI run above. Its
 weighted by the auto-zero's correlated double sample, from the switch opening to the first
 decision (2 us) and to the last (11 us), plus the switch's sampled noise (`benches/chain_noise.sp`,
 tests in `tests/test_cds_noise.py`): 0.0999 / 0.112 / 0.125 LSB rms at 52 pF against a budget of
-0.1 LSB; at the trim point the model bench of the CI run reads 0.049 / 0.069 / 0.078 LSB on the
-extracted chain.
+0.1 LSB. These figures bound the noise at the trim point (C_S = C_P = 8 pF), whose node is
+smaller: referred to the input charge, the noise falls with the node's capacitance.
 I1's first pole (119 / 93 / 65 ns against 30-48 ns) and the resolution from the opposite rail
 stay listed with their attempt records (`signoff/pending`, `signoff/attempts/chain_*`). The gate
 leakage on V_X, taken as charge along the largest excursion of a conversion
@@ -138,9 +137,9 @@ The conversion logic is clock-gated: seven of the kit's integrated clock gates o
 edges where their registers may change, and the flow bench of the CI run above reads 1.21 uW at
 the kit's typical Liberty (546 cells on 9208.1 um^2 of core), 0.0194 nJ a conversion against the
 plan's 0.02 nJ. With the energy row (0.955 nJ, the transistors over one whole conversion at
-typical; 0.464 nJ with the old chain, which drew 20 uA against 46 uA now) and the model bench's
-noise at the trim point (0.049 LSB rms, 9.98 effective bits), the figure of merit E / 2^ENOB is
-946 fJ a conversion step.
+typical; 0.464 nJ with the old chain, which drew 20 uA against 46 uA now) and the chain's noise
+bound at the trim point (0.0999 LSB rms at typical, so at least 9.92 effective bits), the figure
+of merit E / 2^ENOB is at most 987 fJ a conversion step (`tools/datasheet_tables.py`).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

@@ -35,7 +35,7 @@ c7c9c58); the crossing figures are in the crossing table (Paucap corner crossing
 | F2 | sense window on the wrong conversion | row `sense_window` | the row runs at C_S = 14 pF, C_P = 0 |
 | F3 | supply step as a difference of codes | row `supply_step` | the bench reads the last residue from I1's output, in LSB (`benches/residue.inc`, tests in `tests/test_residue.py`); the reference is the second conversion, since the first after rst_n carries the chain's start-up at slow |
 | F4 | 400 ns does not follow from 80 ns | `chain_resolve` | the budget is I1's measured time constant, 30-48 ns; missed (E1) |
-| G1 | I1's NMOS input sets the noise | `chain_noise`, `chain_leak`, `model` | partly: 0.0999 / 0.112 / 0.125 LSB at 52 pF (typ / slow / fast, `chain_noise.sp` on commit f94361c, the band from 100 Hz and the held gates on 1 TH, see notes/chain-noise-bench-hold.md) against 0.1 LSB; at the trim point the model bench reads 0.049 / 0.069 / 0.078 LSB and at most 0.079 LSB over ten samples on the extracted chain; what is left at 52 pF is the follower's and I1's own thermal noise (`signoff/attempts/chain_noise_7.md`) |
+| G1 | I1's NMOS input sets the noise | `chain_noise`, `chain_leak`, `model` | partly: 0.0999 / 0.112 / 0.125 LSB at 52 pF (typ / slow / fast, commit f94361c) against 0.1 LSB; these bound the noise at the trim point's smaller node |
 | G2 | brick-wall noise estimate | `chain_noise`, tests in `tests/test_cds_noise.py` | fixed: the output density is weighted by the correlated double sample of the auto-zero for the first decision (2 us after the switch opens) and the last (11 us), with the loop's own response, plus the switch's sampled noise |
 | G3 | I1's pole, slow-hot resolution, trip point at fast | `chain_ac`, `chain_resolve`, rows `sense_window`, `chain_resolve_slow_hot` | partly: V_M1 meets its floor at every corner and `sense_window` is met (0.214 V at fast); the slow-hot resolution and I1's first pole stay listed (E1, E8) |
 | G4 | 15 pF above full scale at cap bcs | `codes` | out of reach in the lock with three attempt records; the row runs and prints as unmet |
