@@ -399,8 +399,8 @@ def write(out, commit, command, judged, stale, differ, ripples, model, units, mi
         f".. |noise_bound| replace:: {NOISE_BOUND_LSB:.4f} LSB",
         f".. |noise_run| replace:: ``{NOISE_BOUND_RUN}`` on commit ``{NOISE_BOUND_COMMIT}``",
         f".. |model_noise| replace:: {model['noise_trim_lsb']:.2f} LSB",
-        f".. |enob| replace:: {enob:.2f}",
-        f".. |fom_fj| replace:: {fom:.0f} fJ",
+        f".. |enob| replace:: {math.floor(100 * enob) / 100:.2f}",     # a lower bound: rounded down
+        f".. |fom_fj| replace:: {math.ceil(fom):.0f} fJ",               # an upper bound: rounded up
     ]
     for name, unit in units.items():
         label = name.split("_")[0]

@@ -138,7 +138,7 @@ edges where their registers may change, and the flow bench of the CI run above r
 the kit's typical Liberty (546 cells on 9208.1 um^2 of core), 0.0194 nJ a conversion against the
 plan's 0.02 nJ. With the energy row (0.955 nJ, the transistors over one whole conversion at
 typical; 0.464 nJ with the old chain, which drew 20 uA against 46 uA now) and the chain's noise
-bound at the trim point (0.0999 LSB rms at typical, so at least 9.92 effective bits), the figure
+bound at the trim point (0.0999 LSB rms at typical, so at least 9.91 effective bits), the figure
 of merit E / 2^ENOB is at most 987 fJ a conversion step (`tools/datasheet_tables.py`).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
